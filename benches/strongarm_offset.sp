@@ -1,0 +1,43 @@
+* Soatia strongarm_offset: input-referred offset by a successive-approximation search
+.param vdd=1.8 level=0
+.param vcm={0.55 + level * (vdd - 1.13)}
+.csparam vdd={vdd}
+.csparam vcm={vcm}
+.csparam level={level}
+
+* Every pass restarts from the operating point, the comparator's longest idle state.
+* The input sees the receiver's 600 ohm with 150 fF, so kickback is in the figure.
+vdd VDD 0 {vdd}
+vstrobe strobe_in 0 pulse(0 {vdd} 1n 100p 100p 20n 40n)
+xclk strobe_in 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2
+vth vth 0 {vcm}
+vin src 0 {vcm}
+rin src inp 600
+cin inp 0 150f
+xcmp VDD 0 inp vth clk q strongarm
+xbuf q 0 0 VDD VDD out sky130_fd_sc_hd__buf_2
+
+* eight passes from 16 mV down to 0.125 mV, each decision read 9 ns after the strobe
+.control
+let offset = 0
+let step = 16m
+let pass = 1
+while pass <= 8
+  alter vin dc = vcm + offset
+  tran 20p 10n
+  let decision = v(q)
+  if decision[length(decision) - 1] gt vdd / 2
+    let offset = offset - step
+  else
+    let offset = offset + step
+  end
+  destroy
+  let step = step / 2
+  let pass = pass + 1
+end
+
+let offset_mv = offset * 1e3
+let offset_abs_mv = abs(offset_mv)
+print offset_mv offset_abs_mv
+.endc
+.end
