@@ -75,19 +75,20 @@ while k <= 8
     let errors = errors + 1
   end
 
-  * delay from the strobe crossing half supply to QP crossing it
+  * Delay from the strobe crossing half supply to QP crossing it. A QP that never
+  * crosses before the next strobe counts as the whole 39 ns.
   let i = i_edge
   let i_clk = i_late
-  while i < i_late
-    if (clk[i] gt half) and (i_clk eq i_late)
+  while (i < i_late) and (i_clk eq i_late)
+    if clk[i] gt half
       let i_clk = i
     end
     let i = i + 1
   end
   let i = i_clk
-  let i_cross = i_late
-  while i < i_late
-    if ((qp[i] gt half) eq expect_p) and (i_cross eq i_late)
+  let i_cross = i_hold
+  while (i < i_hold) and (i_cross eq i_hold)
+    if (qp[i] gt half) eq expect_p
       let i_cross = i
     end
     let i = i + 1
