@@ -154,15 +154,80 @@ holds that null. A separate 75 uA sink, fifteen fingers of the reference diode's
 finger, is switched into IN by TEST. The codes then sit at -75, -25, +25 and +75 uA
 about the true zero-differential point, and the worst of 20 mismatch samples reads 5.1 %.
 
-Finger counts do not ratio
---------------------------
+Fingers ratio at the typical corner only
+----------------------------------------
 
 A review of the test-mode change found the test-mode transimpedance 28 % high at
-every corner. In the kit's models a device's current does not scale with its finger
-count: at one gate voltage, one 1 um finger gave 6.5 uA, two gave 13.0, four gave 20.0
-and fifteen gave 111, so the DAC bias copied 12.8 uA from the four-finger reference and
-the "75 uA" test sink carried 99 to 118 uA. Every ratioed mirror of the bias block, the
-sinks and their references is now built from repeated single-finger instances. The
-test-mode error is 3.9 % at tt, 1.5 % at ss_cold and 5.7 % at ff_hot in single runs.
-The post-amplifier tails still copy a 3 um diode with 5 um fingers; their current sets
-only the gain, which the rows measure.
+every corner, and the check decks of the time seemed to show that a device's current
+does not scale with its finger count (one 1 um finger 6.5 uA, four 20.0, fifteen 111).
+Those decks ran plain ngspice without the kit's ``set ngbehavior=hsa``, which sign-off
+sets, so a multi-finger device was binned by its total width and was not the device
+that sign-off simulates. The 12.8 uA DAC bias and the 99 to 118 uA test sink rest on
+those plain runs. The check decks are now benches of the sign-off configuration.
+
+Under sign-off's setup the finger bench compares each shape with as many single-finger
+copies (``signoff sim signoff/soatia.toml fingers --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Gate
+     - Multi-finger
+     - Single fingers
+   * - nfet_01v8, L = 2, W = 4, nf = 4
+     - 0.7 V
+     - 4.889 uA
+     - 4 x 1.222 uA
+   * - nfet_01v8, L = 2, W = 15, nf = 15
+     - 0.7 V
+     - 18.33 uA
+     - 15 x 1.222 uA
+   * - nfet_01v8_lvt, L = 0.15, W = 100, nf = 20
+     - 0.6 V
+     - 904.4 uA
+     - 20 x 45.22 uA
+
+At tt the ratios are 1 within 0.002 %. At the process corners they are not, because
+the kit's continuous models scale each corner's threshold shift by the device's total
+width (``delvto`` carries a factor 0.035 x 7/w + 0.965), so a multi-finger device moves
+less than its fingers do. The same bench reads ratios of 1.061 to 1.076 at ss_cold,
+1.036 to 1.044 at ss_hot, 0.940 to 0.959 at ff_cold and 0.963 to 0.974 at ff_hot. The
+error falls with overdrive, to 1.2 to 1.4 % with 1.2 V on the L = 2 gates at ss_cold and
+ff_cold. The project row finger_ratio keeps these figures and is listed in
+signoff/pending.
+
+The ratioed mirrors of the bias block, the sinks and their references stay built from
+repeated single-finger instances, which ratio at every corner. The test-mode error is
+3.9 % at tt, 1.5 % at ss_cold and 5.7 % at ff_hot in single runs. The post-amplifier
+tails still copy a 3 um diode with 5 um fingers; their current sets only the gain,
+which the rows measure.
+
+Comparator kickback at the top of the range
+-------------------------------------------
+
+When the comparator benches first ran at all five corners, both comparators missed
+5 mV at ff_cold with their inputs at 1.4 V: 12 of 32 reads were wrong and QP never
+crossed (``signoff sim signoff/soatia.toml strongarm_decide --corner ff_cold``, level 1).
+Without mismatch the comparator there has an offset of +7.9 mV (``strongarm_offset
+--corner ff_cold --at level=1 --samples 0``), against 3.4 mV at tt and 5.1 mV at ff_hot.
+With a 1 ohm source in place of the post-amplifier's 600 ohm the same run reads
+0.1 mV, so the offset is kickback. The strobe pulls charge from both inputs, but VTH
+comes from a stiff tester pin while INP sees 600 ohm, so the common-mode kick turns into
+a differential error. With mismatch the worst of 8 samples is 17.1 mV at ff_cold
+against the 15 mV row. The old check runner never ran ff_cold. No fix is made yet. A
+matched RC on VTH at each comparator, or a smaller or isolated input pair, would
+balance the kick. The rows comparator_errors, comparator_delay and comparator_offset
+are listed in signoff/pending.
+
+DAC step high at ff_hot
+-----------------------
+
+Fed from the bias block as in the receiver, rather than from an ideal 10 uA sink, the
+DAC's step is 10.21 uA at ff_hot, 2.13 % over its 10 uA against the 2 % row
+(``signoff sim signoff/soatia.toml test_dac_dc --corner ff_hot``). The bias block's DAC
+mirror (two 1 um units with a switch under TEST) copies 10.15 uA there, because its
+drain sits at 1.16 V while the reference diode sits at 0.82 V, and the DAC's own
+cascoded units add 0.6 %. At ss_cold the step is 1.40 % low. A cascode on the mirror,
+or a reference diode held at the DAC's bias voltage, would take out the first part. The
+row dac_lsb is listed in signoff/pending.

@@ -112,13 +112,17 @@ probe-name error, so those come from single runs at the corner named
      - project row loop_residual_mismatch, 20 samples at 5 uA, at most 1 uA
      - worst of 20 samples 1.08 uA in the CI run of commit d681200, after the sinks were rebuilt from units (0.94 uA before); listed in signoff/pending
    * - C1
-     - Finger counts do not ratio in the kit's models, so the DAC step is 12.8 uA and
-       the test-mode transimpedance reads 28 % high at every corner.
+     - The test-mode transimpedance reads 28 % high at every corner. The cause given,
+       that finger counts do not ratio, came from plain ngspice runs (see R16). Under
+       sign-off's setup fingers ratio exactly at tt and 4 to 8 % off at the process
+       corners, where the kit scales its threshold shift by the total width.
      - blocks testmode rows
      - Every ratioed mirror of the bias block and the sinks built from repeated
-       single-finger instances.
-     - testmode at every corner; planted fault dac_bias_double
-     - test-mode error 1.5 to 5.7 % over corners, 8.3 % worst of 20 mismatch samples
+       single-finger instances, which ratio at every corner.
+     - testmode at every corner; planted fault dac_bias_double; fingers bench and
+       project row finger_ratio
+     - test-mode error 1.5 to 5.7 % over corners, 8.3 % worst of 20 mismatch samples;
+       finger ratio within 0.002 % at tt, 7.6 % off at ss_cold (``signoff sim``), listed
    * - C2
      - The "75 uA" test sink carries 99 to 118 uA, so the codes are not centred on the null.
      - costs margin
@@ -153,3 +157,17 @@ probe-name error, so those come from single runs at the corner named
      - None yet. A dark whole run needs a re-null time of about 100 us.
      - not covered; listed in signoff/pending
      - open
+   * - R16
+     - The comparator and DAC check decks ran plain ngspice without the kit's
+       ``set ngbehavior=hsa``, so multi-finger devices were binned by their total width
+       and were not the devices that sign-off simulates. The runner also skipped
+       ss_hot and ff_cold.
+     - false result
+     - The decks are benches of the sign-off configuration with project rows, the DAC
+       fed by the bias block, and the note on finger counts and C1 are corrected.
+     - strongarm_decide, strongarm_cin, strongarm_offset (8 samples), test_dac_dc,
+       test_dac_off, test_dac_enable and fingers at every corner
+     - single ``signoff sim`` runs at the five corners: 5 mV missed at ff_cold with 1.4 V
+       inputs (7.9 mV of kickback offset), offset 17.1 mV worst at ff_cold, DAC step
+       +2.13 % at ff_hot, finger ratio 7.6 % off at ss_cold; all four listed, the other
+       rows met
