@@ -1,9 +1,10 @@
 * Soatia strongarm_cin: comparator input capacitance while idle, at 100 MHz
+* input common mode placed by level, as in strongarm_decide
 .param vdd=1.8 level=0
 .param vcm={0.55 + level * (vdd - 1.13)}
+* The sweep needs {level} written out, so it is handed to the control section too.
 .csparam level={level}
 
-* level places the input common mode in the receiver's output range, as in strongarm_decide
 vdd VDD 0 {vdd}
 xclk 0 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2
 vinp inp 0 dc {vcm} ac 1

@@ -1,13 +1,14 @@
 * Soatia strongarm_decide: both comparators decide 5 mV, with delay and idle current
 .option method=gear
-.param vdd=1.8 level=0 step=5m
-.param vcm={0.55 + level * (vdd - 1.13)}
-.csparam vcm={vcm}
-.csparam level={level}
-.csparam vdd={vdd}
 
 * Input common mode as a place in the receiver's output range: level 0 is 0.55 V,
 * level 1 is 0.58 V below the supply, where OUTP and OUTN sit at the top of the range.
+.param vdd=1.8 level=0 step=5m
+.param vcm={0.55 + level * (vdd - 1.13)}
+.csparam vcm={vcm}
+* The sweep needs {level} written out, so it is handed to the control section too.
+.csparam level={level}
+.csparam vdd={vdd}
 
 * supplies, the comparators on their own
 vdd VDD 0 {vdd}

@@ -1,8 +1,10 @@
 * Soatia strongarm_offset: input-referred offset by a successive-approximation search
+* input common mode placed by level, as in strongarm_decide
 .param vdd=1.8 level=0
 .param vcm={0.55 + level * (vdd - 1.13)}
 .csparam vdd={vdd}
 .csparam vcm={vcm}
+* The sweep needs {level} written out, so it is handed to the control section too.
 .csparam level={level}
 
 * Every pass restarts from the operating point, the comparator's longest idle state.
