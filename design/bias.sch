@@ -688,7 +688,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 900 850 0 0 {name=l140 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 880 0 1 {name=l141 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 900 910 0 0 {name=l142 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 900 910 0 0 {name=l142 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 900 880 0 0 {name=l143 sig_type=std_logic lab=VDD}
 T {matched unit} 1080 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 880 0 0 {name=MPI_2
@@ -707,7 +707,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1160 850 0 0 {name=l144 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 880 0 1 {name=l145 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1160 910 0 0 {name=l146 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 1160 910 0 0 {name=l146 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 1160 880 0 0 {name=l147 sig_type=std_logic lab=VDD}
 T {matched unit} 1340 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 880 0 0 {name=MPI_3
@@ -726,7 +726,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 850 0 0 {name=l148 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 880 0 1 {name=l149 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1420 910 0 0 {name=l150 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 1420 910 0 0 {name=l150 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 1420 880 0 0 {name=l151 sig_type=std_logic lab=VDD}
 T {matched unit} 1600 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 880 0 0 {name=MPI_4
@@ -745,7 +745,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1680 850 0 0 {name=l152 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1640 880 0 1 {name=l153 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1680 910 0 0 {name=l154 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 1680 910 0 0 {name=l154 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 1680 880 0 0 {name=l155 sig_type=std_logic lab=VDD}
 T {matched unit} 1860 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 880 0 0 {name=MPI_5
@@ -764,7 +764,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1940 850 0 0 {name=l156 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1900 880 0 1 {name=l157 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1940 910 0 0 {name=l158 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 1940 910 0 0 {name=l158 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 1940 880 0 0 {name=l159 sig_type=std_logic lab=VDD}
 T {matched unit} 40 1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MPI_6
@@ -783,7 +783,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 1070 0 0 {name=l160 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 1100 0 1 {name=l161 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 120 1130 0 0 {name=l162 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 120 1130 0 0 {name=l162 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 120 1100 0 0 {name=l163 sig_type=std_logic lab=VDD}
 T {matched unit} 300 1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1100 0 0 {name=MPI_7
@@ -802,7 +802,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 380 1070 0 0 {name=l164 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 340 1100 0 1 {name=l165 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 380 1130 0 0 {name=l166 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 380 1130 0 0 {name=l166 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l167 sig_type=std_logic lab=VDD}
 T {matched unit} 560 1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1100 0 0 {name=MPI_8
@@ -821,85 +821,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 1070 0 0 {name=l168 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 1100 0 1 {name=l169 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 640 1130 0 0 {name=l170 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 640 1130 0 0 {name=l170 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 640 1100 0 0 {name=l171 sig_type=std_logic lab=VDD}
-T {matched unit} 820 1025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 1100 0 0 {name=MPI_9
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 900 1070 0 0 {name=l172 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 1100 0 1 {name=l173 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 900 1130 0 0 {name=l174 sig_type=std_logic lab=VI0}
-C {devices/lab_pin.sym} 900 1100 0 0 {name=l175 sig_type=std_logic lab=VDD}
-T {matched unit} 1080 1025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1100 0 0 {name=MPI_10
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1160 1070 0 0 {name=l176 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 1100 0 1 {name=l177 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1160 1130 0 0 {name=l178 sig_type=std_logic lab=VI0}
-C {devices/lab_pin.sym} 1160 1100 0 0 {name=l179 sig_type=std_logic lab=VDD}
-T {matched unit} 1340 1025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1100 0 0 {name=MPI_11
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 1070 0 0 {name=l180 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 1100 0 1 {name=l181 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1420 1130 0 0 {name=l182 sig_type=std_logic lab=VI0}
-C {devices/lab_pin.sym} 1420 1100 0 0 {name=l183 sig_type=std_logic lab=VDD}
-T {matched unit} 1600 1025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1100 0 0 {name=MPI_12
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1680 1070 0 0 {name=l184 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1640 1100 0 1 {name=l185 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1680 1130 0 0 {name=l186 sig_type=std_logic lab=VI0}
-C {devices/lab_pin.sym} 1680 1100 0 0 {name=l187 sig_type=std_logic lab=VDD}
-T {two of the sink's twelve units, I0 = 180 uA} 1860 1025 0 0 0.2 0.2 {}
+T {two of the sink's twelve units, I0 = 120 uA} 1860 1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 1100 0 0 {name=MNI_1
 W=5
 L=0.5
@@ -914,8 +838,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 1070 0 0 {name=l188 sig_type=std_logic lab=VI0}
-C {devices/lab_pin.sym} 1900 1100 0 1 {name=l189 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 1940 1070 0 0 {name=l188 sig_type=std_logic lab=vi0d}
+C {devices/lab_pin.sym} 1900 1100 0 1 {name=l189 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 1940 1130 0 0 {name=l190 sig_type=std_logic lab=ni}
 C {devices/lab_pin.sym} 1940 1100 0 0 {name=l191 sig_type=std_logic lab=VSS}
 T {matched unit} 40 1245 0 0 0.2 0.2 {}
@@ -933,8 +857,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1290 0 0 {name=l192 sig_type=std_logic lab=VI0}
-C {devices/lab_pin.sym} 80 1320 0 1 {name=l193 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 120 1290 0 0 {name=l192 sig_type=std_logic lab=vi0d}
+C {devices/lab_pin.sym} 80 1320 0 1 {name=l193 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 120 1350 0 0 {name=l194 sig_type=std_logic lab=ni}
 C {devices/lab_pin.sym} 120 1320 0 0 {name=l195 sig_type=std_logic lab=VSS}
 T {one of the sink's six degeneration segments} 300 1245 0 0 0.2 0.2 {}
@@ -1346,3 +1270,56 @@ C {devices/lab_pin.sym} 1680 1730 0 0 {name=l279 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 1640 1760 0 1 {name=l280 sig_type=std_logic lab=TEST}
 C {devices/lab_pin.sym} 1680 1790 0 0 {name=l281 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 1680 1760 0 0 {name=l282 sig_type=std_logic lab=VSS}
+C {devices/opin.sym} -200 0 0 0 {name=p_VBP lab=VBP}
+T {ten fingers of the reference finger, 50 uA} 40 2565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2640 0 0 {name=MNB
+W=10
+L=2
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 2610 0 0 {name=l5001 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 80 2640 0 1 {name=l5002 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 120 2670 0 0 {name=l5003 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2640 0 0 {name=l5004 sig_type=std_logic lab=VSS}
+T {one finger of the TIA load sources} 300 2565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2640 0 0 {name=MPB
+W=4
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 2610 0 0 {name=l5005 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 340 2640 0 1 {name=l5006 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 380 2670 0 0 {name=l5007 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 380 2640 0 0 {name=l5008 sig_type=std_logic lab=VDD}
+T {VI0 filter, 300 kohm} 40 2785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 2860 0 0 {name=RVI0
+W=0.35
+L=300
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 2830 0 0 {name=l5101 sig_type=std_logic lab=vi0d}
+C {devices/lab_pin.sym} 100 2890 0 0 {name=l5102 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 80 2860 0 1 {name=l5103 sig_type=std_logic lab=VSS}
+T {VI0 filter, 4 pF, 130 kHz, keeps the diode noise off RIN} 300 2785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2860 0 0 {name=CVI0 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 2830 0 0 {name=l5104 sig_type=std_logic lab=VI0}
+C {devices/lab_pin.sym} 360 2890 0 0 {name=l5105 sig_type=std_logic lab=VSS}

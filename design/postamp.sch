@@ -66,8 +66,8 @@ C {devices/lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l13 sig_type=std_logic lab=VSS}
 T {380 ohm degeneration, gain near 2 and linear at 150 uA pp} 1080 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1140 0 0 0 {name=RDEG
-W=2.85
-L=3
+W=5.73
+L=3.2
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 380 250 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {500 ohm load, pole near 1.3 GHz on 150 fF} 560 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 220 0 0 {name=RDA
-W=2.85
-L=3.9
+W=5.73
+L=4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -124,8 +124,8 @@ C {devices/lab_pin.sym} 620 250 0 0 {name=l26 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 600 220 0 1 {name=l27 sig_type=std_logic lab=VSS}
 T {matched to RDA} 820 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 220 0 0 {name=RDB
-W=2.85
-L=3.9
+W=5.73
+L=4
 model=res_high_po
 spiceprefix=X
 mult=1}

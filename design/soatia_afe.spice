@@ -18,8 +18,8 @@ xbuf_strobe STROBE VSS VSS VDD VDD strobe_i sky130_fd_sc_hd__buf_2
 xclk_gate strobe_i test_i VSS VSS VDD VDD clk_cmp sky130_fd_sc_hd__and2_1
 
 * analog blocks
-xbias VDD VSS IREF test_i vcas vtail vloop vi0 IN idac bias
-xtia VDD VSS IN FB OUT rin RFB ROUT vcas tia_core
+xbias VDD VSS IREF test_i vcas vtail vloop vi0 IN idac vbp bias
+xtia VDD VSS IN FB OUT rin RFB ROUT vcas vbp tia_core
 xpostamp VDD VSS OUT ROUT OUTP OUTN vtail postamp
 xloop VDD VSS OUTP OUTN SINK rin vi0 vloop test_i offset_loop
 xdac VDD VSS IN test_i d0_i d1_i d2_i d3_i idac test_dac
