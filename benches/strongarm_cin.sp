@@ -1,7 +1,7 @@
 * Soatia strongarm_cin: comparator input capacitance while idle, at 100 MHz
 * input common mode placed by level, as in strongarm_decide
 .param vdd=1.8 level=0
-.param vcm={0.55 + level * (vdd - 1.13)}
+.param vcm={vdd - 0.62 + level * 0.46}
 * The sweep needs {level} written out, so it is handed to the control section too.
 .csparam level={level}
 

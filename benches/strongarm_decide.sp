@@ -1,10 +1,10 @@
 * Soatia strongarm_decide: both comparators decide 5 mV, with delay and idle current
 .option method=gear
 
-* Input common mode as a place in the receiver's output range: level 0 is 0.55 V,
-* level 1 is 0.58 V below the supply, where OUTP and OUTN sit at the top of the range.
+* Input common mode as a place in the receiver's output range: level 0 is 0.62 V below
+* the supply, level 1 is 0.16 V below it, the ends of OUTP and OUTN over the test codes.
 .param vdd=1.8 level=0 step=5m
-.param vcm={0.55 + level * (vdd - 1.13)}
+.param vcm={vdd - 0.62 + level * 0.46}
 .csparam vcm={vcm}
 * The sweep needs {level} written out, so it is handed to the control section too.
 .csparam level={level}
@@ -20,16 +20,16 @@ vpulse pulse 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 bstrobe strobe_in 0 v = time < 360n ? v(pulse) : 0
 xclk strobe_in 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2
 
-* Receiver outputs through 600 ohm with 150 fF. The difference alternates, so both
+* Receiver outputs through the post-amplifier's load resistor with 150 fF. The difference alternates, so both
 * outputs toggle on every decision.
 vdiff diff 0 pwl(0 -30m 39.9n -30m 40n {step} 79.9n {step} 80n {-step} 119.9n {-step} 120n {step}
 + 159.9n {step} 160n {-step} 199.9n {-step} 200n {step} 239.9n {step} 240n {-step} 279.9n {-step}
 + 280n {6*step} 319.9n {6*step} 320n {-6*step})
 evp srcp 0 vol='vcm + v(diff)'
 evn srcn 0 vol='vcm - v(diff)'
-rsp srcp outp 600
+xrsp outp srcp 0 sky130_fd_pr__res_high_po W=5.73 L=4
 csp outp 0 150f
-rsn srcn outn 600
+xrsn outn srcn 0 sky130_fd_pr__res_high_po W=5.73 L=4
 csn outn 0 150f
 vth vth 0 {vcm}
 

@@ -7,7 +7,7 @@ vdd VDD 0 {vdd}
 iref VDD iref 20u
 vtest test_in 0 {vdd}
 xbuf_test test_in 0 0 VDD VDD test sky130_fd_sc_hd__buf_2
-xbias VDD 0 iref test vcas vtail vloop vi0 VDD idac bias
+xbias VDD 0 iref test vcas vtail vloop vi0 VDD idac vbp bias
 
 * code inputs through kit buffers, output held at 0.6 V
 vd0 d0_in 0 0

@@ -7,7 +7,7 @@ vdd VDD 0 {vdd}
 iref VDD iref 20u
 vtest_in test_in 0 pwl(0 0 50n 0 50.1n {vdd})
 xbuf_test test_in 0 0 VDD VDD test sky130_fd_sc_hd__buf_2
-xbias VDD 0 iref test vcas vtail vloop vi0 VDD idac bias
+xbias VDD 0 iref test vcas vtail vloop vi0 VDD idac vbp bias
 vcode code_in 0 {vdd}
 xbuf_d0 code_in 0 0 VDD VDD d0 sky130_fd_sc_hd__buf_2
 xbuf_d1 code_in 0 0 VDD VDD d1 sky130_fd_sc_hd__buf_2
@@ -19,7 +19,7 @@ xdac VDD 0 iout test d0 d1 d2 d3 idac test_dac
 * A copy with TEST held high gives the full scale of the operating point. The
 * transient must reach it, since an operating point can hide a bias that never starts.
 iref_held VDD iref_held 20u
-xbias_held VDD 0 iref_held VDD vcas_held vtail_held vloop_held vi0_held VDD idac_held bias
+xbias_held VDD 0 iref_held VDD vcas_held vtail_held vloop_held vi0_held VDD idac_held vbp_held bias
 vout_held iout_held 0 0.6
 xdac_held VDD 0 iout_held VDD d0 d1 d2 d3 idac_held test_dac
 

@@ -5,7 +5,7 @@
 vdd VDD 0 {vdd}
 iref VDD iref 20u
 xbuf_test 0 0 0 VDD VDD test sky130_fd_sc_hd__buf_2
-xbias VDD 0 iref test vcas vtail vloop vi0 VDD idac bias
+xbias VDD 0 iref test vcas vtail vloop vi0 VDD idac vbp bias
 
 * codes at full scale, so every unit's switch would steer into IOUT
 vcode code_in 0 {vdd}

@@ -1228,7 +1228,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1730 0 0 {name=l271 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1160 1730 0 0 {name=l271 sig_type=std_logic lab=ndc}
 C {devices/lab_pin.sym} 1120 1760 0 1 {name=l272 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1160 1790 0 0 {name=l273 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 1760 0 0 {name=l274 sig_type=std_logic lab=VSS}
@@ -1247,7 +1247,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 1730 0 0 {name=l275 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1420 1730 0 0 {name=l275 sig_type=std_logic lab=ndc}
 C {devices/lab_pin.sym} 1380 1760 0 1 {name=l276 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1420 1790 0 0 {name=l277 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1760 0 0 {name=l278 sig_type=std_logic lab=VSS}
@@ -1323,3 +1323,22 @@ T {VI0 filter, 4 pF, 130 kHz, keeps the diode noise off RIN} 300 2785 0 0 0.2 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2860 0 0 {name=CVI0 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 2830 0 0 {name=l5104 sig_type=std_logic lab=VI0}
 C {devices/lab_pin.sym} 360 2890 0 0 {name=l5105 sig_type=std_logic lab=VSS}
+T {native cascode on VCAS, holds the DAC mirror near its reference V_DS at the fast corners} 40 3005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 100 3080 0 0 {name=MNDC
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 3050 0 0 {name=l5201 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 80 3080 0 1 {name=l5202 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 120 3110 0 0 {name=l5203 sig_type=std_logic lab=ndc}
+C {devices/lab_pin.sym} 120 3080 0 0 {name=l5204 sig_type=std_logic lab=VSS}

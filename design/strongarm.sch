@@ -44,7 +44,7 @@ model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=PAIRN}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=innr}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {matches MINP} 570 -10 0 0 0.2 0.2 {}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 2120 -30 0 1 {name=l21 sig_type=std_logic lab=DRAINP}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l23 sig_type=std_logic lab=TAILH}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {low-Vt pair stays saturated up to 1.4 V inputs} 2250 -10 0 0 0.2 0.2 {}
+T {low-Vt pair, decides up to 1.82 V inputs} 2250 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MHIN
 L=0.6
 W=3
@@ -139,7 +139,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 170 0 1 {name=l25 sig_type=std_logic lab=DRAINN}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=innr}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=TAILH}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {matches MHIP} 150 190 0 0 0.2 0.2 {}
@@ -386,7 +386,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 440 570 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 600 0 0 {name=l78 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 400 600 0 0 {name=l78 sig_type=std_logic lab=innr}
 C {devices/lab_pin.sym} 440 630 0 1 {name=l79 sig_type=std_logic lab=CASG}
 C {devices/lab_pin.sym} 440 600 0 1 {name=l80 sig_type=std_logic lab=VDD}
 T {ratio to MGN1 sets the handover near 1 V} 570 590 0 0 0.2 0.2 {}
@@ -405,7 +405,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 570 0 1 {name=l81 sig_type=std_logic lab=CASG}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l82 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l82 sig_type=std_logic lab=innr}
 C {devices/lab_pin.sym} 860 630 0 1 {name=l83 sig_type=std_logic lab=CASX}
 C {devices/lab_pin.sym} 860 600 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {ratio to MGP2 sets the handover near 1 V} 990 590 0 0 0.2 0.2 {}
@@ -462,7 +462,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l93 sig_type=std_logic lab=LOWX}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l94 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l94 sig_type=std_logic lab=innr}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l95 sig_type=std_logic lab=LOWCM}
 C {devices/lab_pin.sym} 2120 600 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {matches MGP2} 2250 590 0 0 0.2 0.2 {}
@@ -481,7 +481,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 770 0 1 {name=l97 sig_type=std_logic lab=LOWCM}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l98 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l98 sig_type=std_logic lab=innr}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {matches MGN1} 150 790 0 0 0.2 0.2 {}
@@ -808,3 +808,13 @@ C {devices/lab_pin.sym} 2080 1200 0 0 {name=l166 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {matches MSN2} 2250 1190 0 0 0.2 0.2 {}
+T {the post-amplifier load shape, so the threshold side kicks back as OUTP does} 40 1465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1540 0 0 {name=RTH
+W=5.73
+L=4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 1510 0 0 {name=l501 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 100 1570 0 0 {name=l502 sig_type=std_logic lab=innr}
+C {devices/lab_pin.sym} 80 1540 0 1 {name=l503 sig_type=std_logic lab=VSS}
