@@ -3,14 +3,15 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := tia_core postamp offset_loop bias test_dac strongarm
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 PRBS := $(PYTHON) benches/prbs.py --order 7 --rate 622.08e6 --edge 100e-12 --low 0 --lead 5e-9
 STIMULI := build/stim/prbs7_10u.spice build/stim/prbs7_1m.spice build/stim/whole_light.spice
 
-.PHONY: build netlists cosim stimuli sim logic flow test signoff clean
+.PHONY: build netlists layout cosim stimuli sim logic flow test signoff clean
 
-build: netlists cosim stimuli
+build: netlists layout cosim stimuli
 
 netlists: $(NETLISTS)
 
@@ -19,6 +20,15 @@ build/netlist/%.spice: design/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no netlist for $*"; exit 1; }
+
+layout: build/layout/tia_core.gds
+
+# Magic goes on after a Tcl error and exits 0, so the GDS itself is checked
+build/layout/tia_core.gds: layout/tia_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl </dev/null >build/layout/tia_core.log 2>&1
+	@test -s $@ || { tail -20 build/layout/tia_core.log; echo "no layout for tia_core"; exit 1; }
 
 cosim: build/cosim/soatia_seq.vvp
 
