@@ -278,11 +278,9 @@ proc res_array {prefix device w l near far side x0 y0 labels} {
         if {$last - $first == 1} {
             rect metal1 $seg_x($first) [expr {$far_y - 0.3}] $seg_x($last) [expr {$far_y + 0.3}]
         } else {
-            set offset [expr {$first == 1 ? 0.5 : -0.5}]
-            set ys [expr {$far_y + $offset}]
-            rect metal2 [expr {$seg_x($first) - 0.25}] [expr {$ys - 0.25}] \
-                        [expr {$seg_x($last) + 0.25}] [expr {$ys + 0.25}]
-            foreach k $members {via1 $seg_x($k) $ys}
+            rect metal2 [expr {$seg_x($first) - 0.25}] [expr {$far_y - 0.25}] \
+                        [expr {$seg_x($last) + 0.25}] [expr {$far_y + 0.25}]
+            foreach k $members {via1 $seg_x($k) $far_y}
         }
     }
 
