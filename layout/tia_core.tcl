@@ -77,6 +77,11 @@ proc generate {device args} {
     return [magic::gencell_makecell sky130::$device {*}$args]
 }
 
+# res_high_po comes in fixed widths, one generator each (0.35 -> _0p35)
+proc res_device {w} {
+    return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+}
+
 # Bounding box of a cell relative to its origin, in um
 proc cell_bbox {cell} {
     box 0 0 0 0
@@ -320,7 +325,7 @@ load tia_core
 box 0 0 0 0
 
 # R_f segments at the bottom, IN and RIN taken up to their channel
-set rf_box [res_array rf sky130_fd_pr__res_high_po_1p41 $rf_w $rf_l \
+set rf_box [res_array rf [res_device $rf_w] $rf_w $rf_l \
     {"" FB RFB RIN IN ""} {"" nf nfr nfr nf ""} 1 0 0 {FB FB RFB RFB}]
 
 # NMOS rows in one substrate ring: M1 below, cascode M2 above
@@ -344,7 +349,7 @@ set pring [list 0 [expr {$pmos_y - $ring_clear}] \
 guard_ring ring_well n $pring
 
 # R_L segments on top, VDD, OUT and ROUT taken down to their channel
-set rl_box [res_array rl sky130_fd_pr__res_high_po_5p73 $rl_w $rl_l \
+set rl_box [res_array rl [res_device $rl_w] $rl_w $rl_l \
     {"" VDD VDD ROUT OUT ""} {"" nl nlr nlr nl ""} -1 0 \
     [expr {[lindex $pring 3] + $block_gap}] {}]
 
@@ -359,8 +364,8 @@ foreach {ring net} [list $nring VSS $pring VDD] {
 }
 
 # VBP filter: one column of segments left of the bus, joined end to end
-set rb_cell [generate sky130_fd_pr__res_high_po_0p35 w $rb_w l $rb_l nx $rb_count guard 1]
-set rb_single [generate sky130_fd_pr__res_high_po_0p35 w $rb_w l $rb_l nx 1 guard 1]
+set rb_cell [generate [res_device $rb_w] w $rb_w l $rb_l nx $rb_count guard 1]
+set rb_single [generate [res_device $rb_w] w $rb_w l $rb_l nx 1 guard 1]
 lassign [cell_bbox $rb_cell] rbx0 rby0 rbx1 rby1
 lassign [cell_bbox $rb_single] rsx0 - rsx1 -
 set rb_pitch [expr {($rbx1 - $rbx0 - ($rsx1 - $rsx0)) / ($rb_count - 1)}]
