@@ -231,3 +231,92 @@ drain sits at 1.16 V while the reference diode sits at 0.82 V, and the DAC's own
 cascoded units add 0.6 %. At ss_cold the step is 1.40 % low. A cascode on the mirror,
 or a reference diode held at the DAC's bias voltage, would take out the first part. The
 row dac_lsb is listed in signoff/pending.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/tia_core.tcl``, which Magic runs in batch from ``make
+build`` and which writes ``build/layout/tia_core.gds``. Every device comes from the PDK's
+own Magic generators (``magic::gencell_makecell``), and the script only places them and
+draws straight straps between them. All sizes, the matching orders and the pitches are
+variables at the top of the script. Positions are computed from the bounding boxes of
+the generated cells, and the finger and segment pitches from the difference between a
+cell of n and one of n + 1 fingers, so a size change keeps the layout legal. We tried
+this with other finger counts, widths and lengths (for example M1 at 7 fingers of 4 um,
+MP at L = 0.5 um, R_f at 2.85 um by 7 um) and KLayout's and Magic's DRC stayed clean.
+
+From the bottom up the core holds:
+
+- R_f in one generator row of six segments, D A B B A D (A = main, B = replica, D =
+  dummy). RF1 and RF2 are the two A segments, RFR1 and RFR2 the two B segments in the
+  middle, so main and replica share one centroid. The series junctions are joined at
+  the bottom ends, and IN and RIN are taken up to a short channel. FB and RFB are
+  labelled on their pads.
+- M1 and M2 in one substrate tap ring, each as four instances in the order A B B A. M1
+  is split into 2 x 10 fingers of 5 um for main and replica alike, M2 into 2 x 9.
+  LVS merges the parallel instances, so the schematic keeps one device each.
+- The PMOS sources MP and MPR (2 x 12 fingers of 4 um each, A B B A) in an n-well with
+  its own n-tap ring.
+- R_L on top in the same D A B B A D order as R_f, with VDD, OUT and ROUT taken down to
+  a channel above the PMOS ring.
+
+Each ring is drawn by the kit's own guard-ring procedure, with metal1 on its left and
+right sides, and is tied to VSS or VDD where that net's source track crosses it. The
+dummies are shorted end to end on metal1 and tied to the ring beside them, so LVS drops
+them. Source, drain and gate nets run on metal2 tracks across each row and end on
+vertical metal3 risers, one for each net shared between blocks, in a bus left of the
+stack. Gate contacts alternate top and bottom at L = 0.15 and 0.25 um, so every
+instance has a metal1 gate strap on both sides. Left of the bus stand the VBP filter
+(RB1 to RB4, one column of 50 um segments joined end to end) and the two MIM
+capacitors, CB above CD. The capacitors are flipped so that their bottom-plate contact
+faces away from the bus, and both plates reach the bus on metal4, which nothing else
+uses. Every port is labelled in the top cell, on its riser or its pad.
+
+LVS cannot see the centroid order, since segments in a different order give the same
+netlist. That order is shown instead by ``doc/tia_core_layout.png``
+(``doc/layout_plot.py``, run by hand), and the script places every row from one of two
+ordered lists (``mos_order`` and ``res_order``), so the picture and the script agree.
+
+The figures below are from ``signoff run signoff/tia_core.toml`` (DRC in KLayout and
+Magic clean, LVS matched, the fault caught), which takes about 9 s, and from
+``signoff sim`` on the two receiver benches named.
+
+=======================================  ============================================================
+Figure                                   Value
+=======================================  ============================================================
+Area (tia_core.area_um2)                 5744 um2 (94.7 um x 60.8 um)
+Wiring capacitance (tia_core.wiring_fF)  424 fF
+Wiring capacitance on IN and RIN         27 fF and 40 fF
+Wiring capacitance on OUT and ROUT       58 fF and 58 fF
+Main transimpedance at 1 MHz (zt_main)   2.28 kohm at ff_cold to 3.07 kohm at ss_hot, 2.69 kohm at tt
+Receiver ac at tt, extracted core        71.68 dBOhm, 992 MHz, 0.73 dB peaking
+Receiver ac at tt, schematic core        71.66 dBOhm, 988 MHz, 0.72 dB peaking
+Main loop phase margin at ff_cold        73.7 deg extracted, 77.1 deg on the schematic
+Replica loop phase margin at ff_cold     83.7 deg extracted, 87.9 deg on the schematic
+=======================================  ============================================================
+
+The core bench (``benches/tia_core_open.sp``) feeds VCAS and VBP as the bias block
+does, from 20 uA through 28 kohm above one cascode finger and from 50 uA into one PMOS
+finger, with the offset loop's sinks as 120 uA sources. Its row holds the main
+transimpedance between 2.0 and 3.5 kohm at every corner.
+
+Note that soatia_afe still adds its estimated wire loads for tia_core (20 fF on IN,
+15 fF on OUT and ROUT, 10 fF on RIN and VCAS) on top of the extracted core, so the
+receiver benches count those nets twice until the estimate is taken out.
+
+The first batch run drew M1 50 um tall, because the generator's ``w`` is the width of
+one finger, not the total. The script now gives finger widths throughout.
+
+The first DRC run failed in three places. The guard rings, drawn with contact rows on
+all four sides, had mcon spacing and metal1 width errors where the rows meet at the
+corners, so only the left and right sides carry contacts now. Every via1 on a
+source or drain stripe broke via.5a (1112 places), because a minimum via1 in Magic is
+0.26 um wide and the 0.23 um stripe gives it no extra metal1 along either axis. Each via
+now grows both of its metals by 0.04 um along y. The strap from the VBP filter stopped
+at the centre of its riser and left via2 without its metal2 enclosure, so it now runs to
+the riser's far edge. After these fixes DRC was clean and LVS matched on the first
+extraction.
+
+The planted layout fault (``tests/faults/res_stub_far_pad.patch``) starts each
+channel stub at the far pad of its segment, which bypasses RF2 and RFR2 in R_f and
+RL1, RL2 and RLR2 in R_L. LVS catches it by the short from OUT to VDD that follows.
