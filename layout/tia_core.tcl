@@ -2,9 +2,10 @@
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl
-# Writes build/layout/tia_core.gds, or the file named in the environment as TIA_CORE_GDS.
+# Writes build/layout/tia_core.gds.
 
-# Device sizes (per generator instance; every device is split into parallel instances)
+# Device sizes. w is one finger, and every device is two instances of nf fingers
+# in mos_order (M1: 2 x 10 x 5 um = 100 um)
 set m1_model  sky130_fd_pr__nfet_01v8_lvt
 set m1_w      5.0
 set m1_l      0.15
@@ -44,7 +45,6 @@ set ring_clear  1.0
 set block_gap   2.0
 
 set out_gds build/layout/tia_core.gds
-if {[info exists env(TIA_CORE_GDS)]} {set out_gds $env(TIA_CORE_GDS)}
 
 # Drawing helpers
 
