@@ -30,8 +30,7 @@ xcmpn VDD VSS OUTN VTH clk_cmp cmpn_i strongarm
 xbuf_cmpp cmpp_i VSS VSS VDD VDD CMPP sky130_fd_sc_hd__buf_2
 xbuf_cmpn cmpn_i VSS VSS VDD VDD CMPN sky130_fd_sc_hd__buf_2
 
-* estimated wire loads, one instance a block
-xwires_tia VSS IN OUT ROUT rin vcas wires_tia_core
+* estimated wire loads of the blocks not drawn yet; tia_core comes extracted
 xwires_postamp VSS OUTP OUTN vtail wires_postamp
 xwires_loop VSS vi0 vloop wires_offset_loop
 xwires_cmp VSS VTH clk_cmp cmpp_i cmpn_i wires_strongarm

@@ -2,15 +2,6 @@
 * Each block's routing to its neighbours, as capacitance to VSS. An instance is
 * dropped from soatia_afe once its block is drawn and extracted.
 
-* IN carries the photodiode pad route, the sink and the DAC; OUT runs to the post-amp
-.subckt wires_tia_core VSS IN OUT ROUT RIN VCAS
-cw_in IN VSS 20f
-cw_out OUT VSS 15f
-cw_rout ROUT VSS 15f
-cw_rin RIN VSS 10f
-cw_vcas VCAS VSS 10f
-.ends
-
 * OUTP and OUTN reach the next stage, the loop filter and the comparators
 .subckt wires_postamp VSS OUTP OUTN VTAIL
 cw_outp OUTP VSS 20f

@@ -213,12 +213,18 @@ Without mismatch the comparator there has an offset of +7.9 mV (``strongarm_offs
 --corner ff_cold --at level=1 --samples 0``), against 3.4 mV at tt and 5.1 mV at ff_hot.
 With a 1 ohm source in place of the post-amplifier's 600 ohm the same run reads
 0.1 mV, so the offset is kickback. The strobe pulls charge from both inputs, but VTH
-comes from a stiff tester pin while INP sees 600 ohm, so the common-mode kick turns into
-a differential error. With mismatch the worst of 8 samples is 17.1 mV at ff_cold
-against the 15 mV row. The old check runner never ran ff_cold. No fix is made yet. A
-matched RC on VTH at each comparator, or a smaller or isolated input pair, would
-balance the kick. The rows comparator_errors, comparator_delay and comparator_offset
-are listed in signoff/pending.
+comes from a stiff tester pin while INP sees the post-amplifier's load, so the
+common-mode kick turns into a differential error.
+
+After the post-amplifier change of revision 2 the outputs sit higher (1.0 to 1.82 V
+over the corners and the test codes) and see about 300 ohm, and the benches follow
+that range and source. INN now reaches the comparator through RTH, a resistor of the
+post-amplifier load's own shape, so both inputs see the same impedance and the kick
+stays common mode. Without it the new range still gave 12 wrong reads at ff_cold and
+1.82 V. With it every read is right at every corner and level, the delay is 3.0 ns at
+worst (ss_hot, 1.0 V), and the worst offset of 8 samples is 9.4 mV at ff_cold against
+the 15 mV row (``signoff sim signoff/soatia.toml strongarm_decide`` and
+``strongarm_offset``, each corner).
 
 DAC step high at ff_hot
 -----------------------
@@ -228,9 +234,13 @@ DAC's step is 10.21 uA at ff_hot, 2.13 % over its 10 uA against the 2 % row
 (``signoff sim signoff/soatia.toml test_dac_dc --corner ff_hot``). The bias block's DAC
 mirror (two 1 um units with a switch under TEST) copies 10.15 uA there, because its
 drain sits at 1.16 V while the reference diode sits at 0.82 V, and the DAC's own
-cascoded units add 0.6 %. At ss_cold the step is 1.40 % low. A cascode on the mirror,
-or a reference diode held at the DAC's bias voltage, would take out the first part. The
-row dac_lsb is listed in signoff/pending.
+cascoded units add 0.6 %. At ss_cold the step is 1.40 % low. A cascode on the mirror, gated from VCAS, now
+holds its drain near the reference diode's voltage. A regular or low-Vt cascode left
+the drain 0.3 V low and the step 1.5 to 2.4 % short at every corner, so it is a native
+device (1 um by 0.5 um). At the slow corners the DAC's own bias node sits below the
+reference diode and the cascode cannot help. The step now reads -1.59 % at ss_cold,
+-0.94 % at ss_hot, +0.08 % at tt, +0.87 % at ff_cold and +1.64 % at ff_hot
+(``signoff sim signoff/soatia.toml test_dac_dc --samples 0``, each corner).
 
 Drawn core
 ----------
@@ -300,9 +310,8 @@ does, from 20 uA through 28 kohm above one cascode finger and from 50 uA into on
 finger, with the offset loop's sinks as 120 uA sources. Its row holds the main
 transimpedance between 2.0 and 3.5 kohm at every corner.
 
-Note that soatia_afe still adds its estimated wire loads for tia_core (20 fF on IN,
-15 fF on OUT and ROUT, 10 fF on RIN and VCAS) on top of the extracted core, so the
-receiver benches count those nets twice until the estimate is taken out.
+soatia_afe no longer adds estimated wire loads for tia_core, whose nets now come from
+the extraction.
 
 The first batch run drew M1 50 um tall, because the generator's ``w`` is the width of
 one finger, not the total. The script now gives finger widths throughout.
