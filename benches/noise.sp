@@ -10,10 +10,12 @@ ipd VDD IN dc {iavg} ac 1
 cpd IN VDD 250f
 
 .control
-noise v(outp, outn) ipd dec 40 1e6 500e6
+* the last argument lists each device's integrated part in the noise2 plot
+noise v(outp, outn) ipd dec 40 1e6 500e6 1
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 let on_rms_mv = onoise_total * 1e3
 print in_rms_na on_rms_mv
+print all > noise_devices.txt
 .endc
 .end

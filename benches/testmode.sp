@@ -27,10 +27,11 @@ cpd_ac in_ac VDD 250f
 cload_p_ac outp_ac 0 150f
 cload_n_ac outn_ac 0 150f
 
-* the DAC alone at full scale into 0.7 V, for its current
+* the DAC alone at full scale into 0.7 V, biased as in the receiver
+iref_dac VDD iref_dac 20u
+xbias_dac VDD 0 iref_dac VDD vcas_dac vtail_dac vloop_dac vi0_dac VDD dac_bias vbp_dac bias
 xdac VDD 0 dac_out VDD VDD VDD VDD VDD dac_bias test_dac
 vdac_out dac_out 0 0.7
-idac_bias dac_bias 0 10u
 
 .control
 op

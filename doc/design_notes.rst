@@ -26,18 +26,67 @@ is 43 mV at tt.
 Headroom at 1.62 V
 ------------------
 
-Three rows miss at the low-supply corners for one cause. At 1.62 V the TIA load
-resistor has about 0.47 V across it once OUT sits at V_GS(M1) + I0 R_f, so M1 runs at
-about 0.9 mA and its current swings by nearly half at 150 uA peak-to-peak. The TIA alone
-then gives -34 dBc of HD2 at ss_hot, and the chain -29.98 dBc against the -30 dBc THD
-row. The post-amplifier tail under the lit side still falls to 0.05 V in 1 mA ones, so
-the common mode moves 62 mV at ss_cold and 70 mV at ss_hot against 50 mV. In test mode
-the +75 uA code takes that tail near the edge of saturation, and with mismatch the
-test-mode transimpedance misses by up to 14 % in 20 samples. Raising I0 helps the tails
-and hurts M1, and the reverse holds for lowering it: at ss_hot the THD read -29.5 dBc
-with I0 = 165 uA and -25.9 dBc with 195 uA, against -29.98 dBc at 180 uA. A PMOS current source beside R_L
-would carry most of M1's bias and free the headroom for both, but it changes the
-architecture and needs its own review, so these rows stay listed in signoff/pending.
+Three rows missed at the low-supply corners in the first build. At 1.62 V the TIA load
+resistor had about 0.47 V across it once OUT sat at V_GS(M1) + I0 R_f, so M1 ran at
+about 0.9 mA and its current swung by nearly half at 150 uA peak-to-peak. The chain
+gave -28.3 dBc of THD at ss_hot, with HD2 -28.6 dBc. In 1 mA ones the post-amplifier
+tail under the lit side fell to 0.04 V, and the output common mode moved 64 mV at
+ss_hot against 50 mV. Moving I0 traded one for the other (-29.5 dBc at 165 uA,
+-25.9 dBc at 195 uA).
+
+Revision 2 mends both at their cause. A PMOS source (MP, 96 um at L = 0.25 um) stands
+beside R_L in main and replica and carries about 1 mA from VBP, a 24:1 copy of a 50 uA
+diode in the bias block. VBP reaches the gates through 200 kohm and 2 pF inside
+tia_core, so the diode's noise is cut above 0.4 MHz and a supply step moves the gates
+with VDD. R_L became two 250 ohm segments, since it now carries only part of M1's
+current. M1 then runs at about 2.3 mA at tt, and the TIA alone gives -38 dBc of HD2 at
+ss_hot. The first try kept the post-amplifier as it was and read -24.9 dBc at ss_hot,
+with HD3 at -32 dBc, because the lift of OUT by the larger V_GS pushed the on-side pair
+device into triode. The post-amplifier loads and degeneration were then sized from the
+two full-steer conditions at 1.62 V (R_D 300 ohm and R_deg 250 ohm at tt, gain near
+1.9). THD now reads -46.2 dBc at tt and -37.0 dBc at worst (ff_hot), and cm_shift
+5.5 mV at ss_hot (``signoff sim signoff/soatia.toml thd`` and ``eye``, each corner,
+``--samples 0``).
+
+The outputs now rest 0.33 to 0.41 V below the supply, which moved the comparators'
+input range up (see "Comparator kickback at the top of the range"). M2 grew from 60
+to 90 um, so that M1 keeps 0.27 V at ff_hot, where it had fallen to 0.22 V with the
+larger current.
+
+Noise after revision 2
+----------------------
+
+The first build read 237 nA at tt and 271 nA at ff_hot, and the largest part was the
+lift current in the sink, not R_f. Three changes of revision 2 cut it: R_f grew from
+2.26 to 3.0 kohm (two 1.5 kohm segments), which let I0 fall from 180 to 120 uA for the
+same lift, VI0 now reaches the fixed sink through 300 kohm and 4 pF, and the smaller
+R_deg of the post-amplifier refers less of its tails' noise to the input. The noise
+bench lists every device's integrated part in ``noise_devices.txt`` in its run
+folder. Grouped by block and summed in power, input-referred over 1 to 500 MHz
+(``signoff sim signoff/soatia.toml noise``, extracted core):
+
+=================================  ==========  ==========
+Source                              tt (nA)    ff_hot (nA)
+=================================  ==========  ==========
+Offset-loop sink at IN (MOS)            141         156
+Its degeneration resistors               57          56
+TIA core resistors (mostly R_f)          53          61
+Post-amplifier tails                     38          41
+Fixed sink at RIN                        24          29
+Main and replica M1                      20          22
+R_deg                                    19          23
+VCAS line                                16          27
+VI0 line                                 12          15
+PMOS load sources                        10          12
+Total                                   173         194
+=================================  ==========  ==========
+
+ff_hot is the worst corner (150 nA at ss_cold, 165 nA at ff_cold, 177 nA at ss_hot).
+The sink still dominates. It carries I0 plus the mean light and must stay saturated
+at 0.2 V while IN falls in 1 mA zeros, which bounds its degeneration. The native
+cascode of the DAC mirror, off in data mode, shows ``nan`` in its own entry at tt;
+with a low-Vt cascode in its place the total reads 173.07 nA against 173.11 nA, so the
+figure does not depend on it.
 
 Offset-loop amplifier out of headroom
 -------------------------------------
