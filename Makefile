@@ -58,12 +58,15 @@ logic:
 flow:
 	bash flow/run.sh
 
+# every configuration, the drawn core first since it is the shortest
+CONFIGS := signoff/tia_core.toml signoff/soatia.toml
+
 signoff: build
-	signoff run signoff/soatia.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/soatia.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
