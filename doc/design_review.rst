@@ -157,6 +157,38 @@ probe-name error, so those come from single runs at the corner named
      - None yet. A dark whole run needs a re-null time of about 100 us.
      - not covered; listed in signoff/pending
      - open
+   * - R12
+     - A shared tail leaves the off-side tail I_T R_deg below the on side's source at
+       full steer, as split tails do, and 2.4 mA in R_D of 0.45 to 0.51 kOhm pushes the
+       on-side device into triode.
+     - blocks cm_shift
+     - Shared tail struck. R_D and R_deg sized together at 1.62 V with resistors high
+       (300 and 250 Ohm at tt, gain near 1.9).
+     - eye at every corner printing tail_a_min_v and cm_shift_mv; steer (DC sweep of
+       OUT over the 1 mA PRBS range) at ss_hot, by hand
+     - NOW_R12
+   * - R13
+     - Degenerating or lengthening the tail sinks needs headroom that full steer does
+       not have.
+     - costs margin
+     - Tail noise cut through the smaller R_deg.
+     - noise breakdown at tt and ff_hot in the design notes ("Noise after revision 2")
+     - NOW_R13
+   * - R14
+     - The PMOS sources' bias line multiplies its reference's noise by the mirror
+       ratio squared, and sharing VBP does not cancel it.
+     - costs margin
+     - VBP filtered inside tia_core by 200 kOhm and 2 pF to VDD (0.4 MHz).
+     - noise breakdown naming the PMOS sources and the VBP line; vddstep with the
+       project row supply_step_core
+     - NOW_R14
+   * - R15
+     - The loop amplifier's own offset sits at the slicing point, so the same seed
+       still misses loop_residual_mismatch.
+     - blocks loop_residual_mismatch
+     - Loop amplifier pair and mirrors sized for about 1 mV of input offset sigma.
+     - loop_residual_mismatch, 20 fixed-seed samples
+     - NOW_R15
    * - R16
      - The comparator and DAC check decks ran plain ngspice without the kit's
        ``set ngbehavior=hsa``, so multi-finger devices were binned by their total width
