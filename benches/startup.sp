@@ -14,9 +14,12 @@ ipd VDD IN dc {iavg}
 cpd IN VDD 250f
 
 .control
-save v(outp) v(outn) v(xafe.xfront.xloop.vsink)
-tran 5n 250u uic
-meas tran vsink_final_v find v(xafe.xfront.xloop.vsink) at=250u
+save v(outp) v(outn) v(xafe.xfront.xloop.vsink) v(xafe.xfront.xloop.boost_off)
+tran 5n 30u uic
+meas tran vsink_final_v find v(xafe.xfront.xloop.vsink) at=30u
+meas tran boost_release when v(xafe.xfront.xloop.boost_off)=0.8 rise=last
+let boost_release_us = 1e6 * boost_release
+print boost_release_us
 wrdata startup.dat v(outp) v(outn)
 .endc
 .end

@@ -1,0 +1,53 @@
+* Soatia test entry: dark power-up, TEST at 20 us, then the production sequence to PASS
+.include ../design/soatia_afe.spice
+.param vdd=1.8
+
+vdd VDD 0 pwl(0 0 1u {vdd})
+iref VDD iref 20u
+vvth vth 0 {vdd/2}
+xafe VDD 0 IN iref OUTP OUTN test_a d0_a d1_a d2_a d3_a strobe_a vth cmpp_a cmpn_a soatia_afe
+cload_p OUTP 0 150f
+cload_n OUTN 0 150f
+
+* dark photodiode
+cpd IN VDD 250f
+
+* Tester pins. TEST rises 20 us after power-up, the earliest the tester procedure
+* allows, and START 2 us later. The clock must run through the reset, or the
+* co-simulated sequencer never leaves its unknown state.
+vclk clk_a 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+vrst rst_a 0 PWL(0 0 25n 0 25.1n {vdd})
+vtest test_a 0 PWL(0 0 20u 0 20.0001u {vdd})
+vstart start_a 0 PWL(0 0 22u 0 22.0001u {vdd} 22.04u {vdd} 22.0401u 0)
+
+* sequencer
+.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/soatia_seq.vvp"] delay=10p
+.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+aseq_in [clk_a rst_a start_a test_a cmpp_a cmpn_a] [clk rst_n start test cmpp cmpn] seq_in
+aseq [clk rst_n start test cmpp cmpn]
++ [code3 code2 code1 code0 strobe done_d pass_d result7 result6 result5 result4 result3 result2 result1 result0]
++ seq_cosim
+aseq_out [code3 code2 code1 code0 strobe done_d pass_d] [d3_a d2_a d1_a d0_a strobe_a done pass] seq_out
+
+.control
+save v(outp) v(outn) v(pass) v(done) v(vdd)
+
+* Threshold at the output common mode just before TEST, as the tester's DC pass
+* would find it on a part that has nulled.
+stop when time > 19.9u
+tran 1n 23u uic
+let null_diff_mv = 1e3 * (v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1])
+let vth_set = (v(outp)[length(v(outp)) - 1] + v(outn)[length(v(outn)) - 1]) / 2
+print null_diff_mv vth_set
+alter vvth dc = vth_set
+delete all
+resume
+
+meas tran done_v find v(done) at=23u
+meas tran pass_v find v(pass) at=23u
+meas tran supply_v find v(vdd) at=23u
+let entry_pass = (done_v gt supply_v / 2) * (pass_v gt supply_v / 2)
+print entry_pass
+.endc
+.end
