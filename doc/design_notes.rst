@@ -81,20 +81,136 @@ high. The integrator node and the disconnected amplifier output have almost no D
 path. A 1 Tohm shunt on every node (``rshunt``) lets the operating point converge and
 leaks under 1 pA at VSINK, against an amplifier Gm of 5 uS.
 
-Start-up slower than the row
-----------------------------
+Start-up slew boost
+-------------------
 
-From power-up the integrator must slew VSINK from 0 to about 0.96 V for 500 uA of
-mean light, with at most a quarter of the 2.5 uA tail current, into 59 pF. The outputs
-settle after 93 us at tt and 122 us at ss_cold against the 10 us row. The ratio of slew current to Gm is
-fixed for a given pair bias, so a faster loop alone cannot mend it. The fix is a
-start-up aid that precharges VSINK or boosts the slew while the loop is far from
-balance. It is not built yet, and the startup row is listed in signoff/pending.
+From power-up the integrator must take VSINK from 0 to about 0.96 V for 500 uA of
+mean light, and the loop amplifier can drive at most a quarter of its 2.5 uA tail into
+59 pF. Without help the outputs settled after 93 us at tt and 121 us at ss_cold. In a
+weak-inversion pair the slew current and Gm are tied together, so the fix has to be a
+separate path that only works far from balance.
 
-The first settling measure took a flat output as settled, and a run of 40 us read
-about 1 us at four corners while OUTP - OUTN sat at +1 V. The start-up bench now runs
-250 us, and its post script refuses a differential that does not end within its band of
-zero.
+The boost is a small comparator beside the loop amplifier. A divider of 50 kohm
+segments (RBP1 to RBP3, RBM, RBN1 to RBN3) takes one seventh of OUTP - OUTN, and two
+1 pF capacitors filter it at about 20 ns. A weak-inversion pair (MBD1, MBD2) compares
+the two sides, and the node boost_on rises when the current on the OUTP side is more
+than 12 times the one on the OUTN side (MBU against MBK1 and MBK2). boost_on then opens
+MBS, and MBP pushes about 30 uA into VSINK. While the boost runs, MBKS drops MBK2,
+so the ratio falls to 1.5 and the boost lets go near 0.15 V. This hysteresis matters
+because the boost must start only well above the steady 1 mA eye and stop close to
+balance. TEST turns off the detector tail and the boost reference through the same
+switch as the loop amplifier (ts), and MBTS holds boost_on at VSS.
+
+The threshold could not sit just above the ripple. The 1 mA eye starts from the
+operating point at its mean, and during the 620 ns of the eye testbench the filtered
+differential runs well off zero: it reached 0.59 V at ss_hot, 0.54 V at ss_cold, 0.47 V
+at tt and 0.34 V at ff_cold (the loop filter nodes probed in a copy of the eye deck, run
+through ``signoff sim`` and not kept). The output saturates near 1.12 V at power-up.
+A DC sweep of the detector alone (also a temporary deck) put the start at 0.68 V at
+ss_cold, 0.80 V at tt, 0.92 V at ss_hot and 0.67 V at ff_cold, and the release at 0.12
+to 0.16 V. In the eye testbench boost_on stays below 0.03 V at tt and ss_hot
+(boost_on_1ma_max_v).
+
+Settling of the startup testbench (``signoff sim signoff/soatia.toml startup --corner
+CORNER``) is 5.4 us at tt, 6.4 us at ss_cold and ss_hot, 4.5 us at ff_cold and 4.7 us
+at ff_hot, against the 10 us row. The boost itself is done 2.3 to 3.8 us after the
+supply starts, and the rest is the small-signal loop pulling in the undershoot that
+follows (next entry).
+The 5 us start-up budget of the architecture is therefore missed by up to 1.4 us at
+the slow corners, although the row is met. Dark, with 5 uA, the loop nulls after
+7.3 us at ss_hot (``--at iavg=5e-6``), with no wrong-sign state.
+
+The start-up testbench now runs 30 us instead of 250 us. Its post script still refuses a
+differential that does not end within its band of zero, since the first settling
+measure took a flat, railed output as settled.
+
+Boost threshold out of reach at the slow corners
+------------------------------------------------
+
+A native pair with a square-law threshold near 0.7 V was tried first, but the kit bins
+the native device only up to L = 0.9 um, which cannot be made weak enough. With the
+divider, the first detector had regular-Vt PMOS loads. At ss_cold and 1.62 V they left
+the pair's drains at 0.33 V, the pair went into triode, and the start rose to 1.03 V at
+ss_cold, so close to the 1.12 V of a saturated output that the boost never started at
+ss_cold or ss_hot. Low-Vt loads (MBL1, MBL2, MBU, MBC) keep the drains above 0.7 V.
+
+Overshoot after the boost lets go
+---------------------------------
+
+When the boost stops, VSINK keeps rising for another 0.3 us or so. During the boost the
+loop amplifier is fully steered, its NMOS mirror node m and the diode d2 collapse, and
+they take that long to recover. The differential then undershoots by 55 mV at ss_hot
+and 104 mV at ss_cold, and the small-signal loop pulls it back with a time constant
+near 0.5 us. Before the pair was resized, a release near 0.25 V (ratio 2) gave 4.9 us
+at ss_hot with 500 uA but left the dark start at ss_hot at 9.9 us, because the loop at
+5 uA is slower. The release near 0.15 V (ratio 1.5) was kept, since the test entry at
+20 us depends on the dark case.
+
+Loop residual under mismatch, second round
+-------------------------------------------
+
+The residual came back to 1.08 uA (sample 12 of 20) once the sinks were rebuilt. The
+kit's threshold mismatch is 10.9 mV um for the low-Vt PMOS, twice that of the low-Vt
+NMOS pair, so the single 16 um2 output units MP3 and MP4 carry most of it. With
+``signoff sim signoff/soatia.toml loop --corner tt --samples 20 --at iavg=5e-6``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop amplifier
+     - Worst of 20
+     - Sigma
+     - Loop bump, ss_cold at 1.98 V
+   * - pair 16/8, mirrors as before
+     - 1.09 uA
+     - 0.42 uA
+     - 1.20 dB
+   * - pair 32/8
+     - 0.90 uA
+     - 0.35 uA
+     - 1.37 dB
+   * - pair 32/16
+     - 0.90 uA
+     - 0.36 uA
+     - 1.56 dB
+   * - pair 32/16, mirrors at L = 20 with twice the units
+     - 0.69 uA
+     - 0.29 uA
+     - 2.05 dB
+
+The larger mirrors reach the 1 mV sigma of the plan, but they move the mirror poles
+down, the phase margin at ff_cold and 500 uA falls from 77 to 68 degrees, and the bump
+of the transimpedance at ss_cold and 1.98 V (``signoff sim signoff/soatia.toml ac
+--corner ss_cold --at vdd=1.98``) passes the 1.5 dB peaking row. The pair alone grew
+to 32/8, and RFP and RFN shrank to 25 kohm to keep the filter pole. The residual is
+0.90 uA at worst against the 1 uA row, a sigma of about 1.3 mV at the input rather
+than 1 mV.
+
+Held null drifts with the test code
+-----------------------------------
+
+With TEST high the tail switch MTS is off, but at 85 C it still leaks into the pair. The
+test code steers that current to one side, and the mirrors copy it onto VSINK. In the
+hold testbench at ff_hot, with the boost in place and no clamps, OUTP - OUTN moved
+12.3 mV over 300 us at code 0 and 2.4 mV at code 15. The 1 Tohm convergence shunt is
+not the cause, since it moves VSINK by only 4 uV in that time. TEST now pulls d1 and d2
+to VDD (MCL1, MCL2) and m to VSS (MCLM), so MP3, MP4 and MN4 sit at zero gate drive
+and the pair's leakage goes to the supply. The drift is then the same at both codes,
+2.0 mV at ff_hot (0.47 % of the code span) and under 0.21 mV at the other corners
+(``signoff sim signoff/soatia.toml hold --corner CORNER``). The 24 mV seen earlier at
+ff_hot was not reproduced in this testbench, where the design before this change read
+2.5 mV at code 0.
+
+Test entry testbench would not start
+------------------------------------
+
+The first test entry testbench started the tester clock after the reset had been
+released, to keep the dark power-up cheap. The co-simulated sequencer then never left
+its unknown state and DONE stayed low. The clock now runs from 10 ns, through the reset,
+as in the whole-circuit testbench.
+With that, the sequence passes at every corner (``signoff sim signoff/soatia.toml
+test_entry --corner CORNER``), and OUTP - OUTN just before TEST reads within 0.04 mV of
+zero, so the loop has nulled well before the tester's 20 us.
 
 Bias references off by the finger width
 ---------------------------------------
