@@ -11,7 +11,8 @@ cload_p outp 0 150f
 cload_n outn 0 150f
 
 * Dark receiver nulled at the operating point. TEST rises at 50 ns, code 15 sets the
-* top of the span, then code 0 is held for 300 us, the length of a 450-step sweep.
+* top of the span, then code 0, where the sequencer rests between runs, is held for
+* 300 us, the length of a 450-step sweep.
 vtest test 0 pwl(0 0 50n 0 50.1n {vdd})
 vcode d0 0 pwl(0 0 1u 0 1.0001u {vdd} 3u {vdd} 3.0001u 0)
 

@@ -36,7 +36,7 @@ save v(outp) v(outn) v(pass) v(done) v(vdd)
 * Threshold at the output common mode just before TEST, as the tester's DC pass
 * would find it on a part that has nulled.
 stop when time > 19.9u
-tran 1n 23u uic
+tran 10n 23u uic
 let null_diff_mv = 1e3 * (v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1])
 let vth_set = (v(outp)[length(v(outp)) - 1] + v(outn)[length(v(outn)) - 1]) / 2
 print null_diff_mv vth_set
