@@ -184,7 +184,16 @@ of the transimpedance at ss_cold and 1.98 V (``signoff sim signoff/soatia.toml a
 --corner ss_cold --at vdd=1.98``) passes the 1.5 dB peaking row. The pair alone grew
 to 32/8, and RFP and RFN shrank to 25 kohm to keep the filter pole. The residual is
 0.90 uA at worst against the 1 uA row, a sigma of about 1.3 mV at the input rather
-than 1 mV.
+than 1 mV. The bump at tt grows from 1.05 to 1.21 dB with the larger pair
+(``signoff sim signoff/soatia.toml ac --corner tt``).
+
+The larger gate also loads the outputs. At 10 MHz the filter branch (25 kohm and about
+1.65 pF) takes about 1.7 % of the post-amplifier's output current, against 0.85 % before,
+so the AC transimpedance at tt reads 3148 instead of 3186 ohm and the test-mode error
+rises from 3.9 to 4.6 % (``signoff sim signoff/soatia.toml testmode --corner tt
+--samples 0``). In the 20-sample mismatch run at tt the worst sample reads 9.6 % against
+the 10 % row. Keeping RFP at 50 kohm gives 3.8 % back, but the loop bump at ss_cold and
+1.98 V then reads 1.51 dB.
 
 Held null drifts with the test code
 -----------------------------------
