@@ -19,7 +19,7 @@ cpd_high in_high VDD 250f
 .control
 save v(outp_low) v(outn_low) v(outp_high) v(outn_high) v(in_high)
 save v(xrx_high.xafe.xfront.xpostamp.sa) v(xrx_high.xafe.xfront.xpostamp.sb)
-save v(xrx_high.xafe.xfront.xloop.boost_on)
+save v(xrx_high.xafe.xfront.xloop.boost_on) v(xrx_low.xafe.xfront.xloop.dark_on_b)
 tran 10p 620n 0 25p
 meas tran tail_a_min_v min v(xrx_high.xafe.xfront.xpostamp.sa) from=100n to=620n
 meas tran tail_b_min_v min v(xrx_high.xafe.xfront.xpostamp.sb) from=100n to=620n
@@ -27,6 +27,9 @@ meas tran in_1ma_min_v min v(in_high) from=100n to=620n
 
 * the slew boost's switch drive must stay at VSS through the 1 mA eye
 meas tran boost_on_1ma_max_v max v(xrx_high.xafe.xfront.xloop.boost_on) from=0 to=620n
+
+* near dark, the start-up aid's switch drive must stay at VDD through the 10 uA eye
+meas tran dark_aid_10ua_min_v min v(xrx_low.xafe.xfront.xloop.dark_on_b) from=0 to=620n
 let outp = v(outp_low)
 let outn = v(outn_low)
 wrdata eye_10u.dat outp outn

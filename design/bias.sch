@@ -1309,17 +1309,17 @@ C {devices/lab_pin.sym} 380 2610 0 0 {name=l5005 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 340 2640 0 1 {name=l5006 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 380 2670 0 0 {name=l5007 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 380 2640 0 0 {name=l5008 sig_type=std_logic lab=VDD}
-T {VI0 filter, 300 kohm} 40 2785 0 0 0.2 0.2 {}
+T {VI0 filter, 100 kohm} 40 2785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 2860 0 0 {name=RVI0
 W=0.35
-L=300
+L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 2830 0 0 {name=l5101 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 100 2890 0 0 {name=l5102 sig_type=std_logic lab=VI0}
 C {devices/lab_pin.sym} 80 2860 0 1 {name=l5103 sig_type=std_logic lab=VSS}
-T {VI0 filter, 4 pF, 130 kHz, keeps the diode noise off RIN} 300 2785 0 0 0.2 0.2 {}
+T {VI0 filter, 4 pF, 400 kHz, keeps the diode noise off RIN and lets I0 settle in 2 us} 300 2785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2860 0 0 {name=CVI0 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 2830 0 0 {name=l5104 sig_type=std_logic lab=VI0}
 C {devices/lab_pin.sym} 360 2890 0 0 {name=l5105 sig_type=std_logic lab=VSS}

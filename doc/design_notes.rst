@@ -59,7 +59,7 @@ Noise after revision 2
 The first build read 237 nA at tt and 271 nA at ff_hot, and the largest part was the
 lift current in the sink, not R_f. Three changes of revision 2 cut it: R_f grew from
 2.26 to 3.0 kohm (two 1.5 kohm segments), which let I0 fall from 180 to 120 uA for the
-same lift, VI0 now reaches the fixed sink through 300 kohm and 4 pF, and the smaller
+same lift, VI0 now reaches the fixed sink through 100 kohm and 4 pF, and the smaller
 R_deg of the post-amplifier refers less of its tails' noise to the input. The noise
 bench lists every device's integrated part in ``noise_devices.txt`` in its run
 folder. Grouped by block and summed in power, input-referred over 1 to 500 MHz
@@ -140,34 +140,33 @@ weak-inversion pair the slew current and Gm are tied together, so the fix has to
 separate path that only works far from balance.
 
 The boost is a small comparator beside the loop amplifier. A divider of 50 kohm
-segments (RBP1 to RBP3, RBM, RBN1 to RBN3) takes one seventh of OUTP - OUTN, and two
-1 pF capacitors filter it at about 20 ns. A weak-inversion pair (MBD1, MBD2) compares
-the two sides, and the node boost_on rises when the current on the OUTP side is more
-than 12 times the one on the OUTN side (MBU against MBK1 and MBK2). boost_on then opens
-MBS, and MBP pushes about 30 uA into VSINK. While the boost runs, MBKS drops MBK2,
-so the ratio falls to 1.5 and the boost lets go near 0.15 V. This hysteresis matters
-because the boost must start only well above the steady 1 mA eye and stop close to
-balance. TEST turns off the detector tail and the boost reference through the same
-switch as the loop amplifier (ts), and MBTS holds boost_on at VSS.
+segments (RBP1 and RBP2, RBM1 and RBM2, RBN1 and RBN2) takes one third of OUTP - OUTN,
+and two 0.6 pF capacitors filter it at about 20 ns. A weak-inversion pair (MBD1, MBD2)
+compares the two sides, and the node boost_on rises when the current on the OUTP side
+is more than 12 times the one on the OUTN side (MBU against MBK1 and MBK2). boost_on
+then opens MBS, and MBP pushes about 30 uA into VSINK. While the boost runs, MBKS
+drops MBK2, so the ratio falls to 1.5 and the boost lets go close to balance. This
+hysteresis matters because the boost must start only well above the steady 1 mA eye
+and stop close to balance. TEST turns off the detector tail and the boost reference
+through the same switch as the loop amplifier (ts), and MBTS holds boost_on at VSS.
 
-The threshold could not sit just above the ripple. The 1 mA eye starts from the
-operating point at its mean, and during the 620 ns of the eye testbench the filtered
-differential runs well off zero: it reached 0.59 V at ss_hot, 0.54 V at ss_cold, 0.47 V
-at tt and 0.34 V at ff_cold (the loop filter nodes probed in a copy of the eye deck, run
-through ``signoff sim`` and not kept). The output saturates near 1.12 V at power-up.
-A DC sweep of the detector alone (also a temporary deck) put the start at 0.68 V at
-ss_cold, 0.80 V at tt, 0.92 V at ss_hot and 0.67 V at ff_cold, and the release at 0.12
-to 0.16 V. In the eye testbench boost_on stays below 0.03 V at tt and ss_hot
-(boost_on_1ma_max_v).
+A second path brings the dark start in. MDC, a copy of one sink unit on VSINK, is
+compared with MDR, the same unit on VI0, through a 4:5 PMOS mirror. While VSINK sits
+below the dark null, MDC carries less than four fifths of the fixed sink's unit current,
+so dark_on_b falls and MDS opens the same 30 uA into VSINK. Above that point the path
+is off, whatever the light, because the sink then carries at least I0. TEST holds it
+off through MDT.
 
-Settling of the startup testbench (``signoff sim signoff/soatia.toml startup --corner
-CORNER``) is 5.4 us at tt, 6.4 us at ss_cold and ss_hot, 4.5 us at ff_cold and 4.7 us
-at ff_hot, against the 10 us row. The boost itself is done 2.3 to 3.8 us after the
-supply starts, and the rest is the small-signal loop pulling in the undershoot that
-follows (next entry).
-The 5 us start-up budget of the architecture is therefore missed by up to 1.4 us at
-the slow corners, although the row is met. Dark, with 5 uA, the loop nulls after
-7.3 us at ss_hot (``--at iavg=5e-6``), with no wrong-sign state.
+In the eye testbench boost_on stays below 0.02 V at tt, ss_cold and ss_hot
+(boost_on_1ma_max_v), and dark_on_b is printed for the 10 uA receiver
+(dark_aid_10ua_min_v). Settling of the startup testbench with 500 uA is 5.5 us at tt,
+7.3 us at ss_cold, 6.7 us at ss_hot, 4.6 us at ff_cold and 4.9 us at ff_hot, against
+the 10 us row (``signoff sim signoff/soatia.toml startup --corner CORNER``). The 5 us
+budget of the architecture is missed by up to 2.3 us at the slow corners. The boost
+lets go 2.3 to 3.7 us after the supply starts, and the rest is the small-signal loop
+pulling in the undershoot that follows. Dark, with 5 uA, the outputs settle after
+6.9 us at ss_cold, 12.4 us at ss_hot and 8.1 us at ff_hot (``--at iavg=5e-6``), with
+no wrong-sign state, inside the 20 us that the tester waits before TEST.
 
 The start-up testbench now runs 30 us instead of 250 us. Its post script still refuses a
 differential that does not end within its band of zero, since the first settling
@@ -243,6 +242,55 @@ rises from 3.9 to 4.6 % (``signoff sim signoff/soatia.toml testmode --corner tt
 --samples 0``). In the 20-sample mismatch run at tt the worst sample reads 9.6 % against
 the 10 % row. Keeping RFP at 50 kohm gives 3.8 % back, but the loop bump at ss_cold and
 1.98 V then reads 1.51 dB.
+
+Loop amplifier squeezed by the higher output level
+--------------------------------------------------
+
+The post-amplifier change of revision 2 raised the output common mode to 0.33 to
+0.41 V below the supply, and the loop amplifier, sized for the old level, lost its
+headroom. At ss_cold its low-Vt pair sat at 15 mV of V_DS (d1 at 0.60 V, tail at
+0.58 V), the loop gain fell, and the residual at 500 uA read 1.0 uA without mismatch
+(``signoff sim signoff/soatia.toml loop --corner ss_cold --samples 0``). The pair and
+the boost detector's pair are now regular-Vt devices of the same size, whose larger
+V_GS puts their tail 0.2 V lower. The pair keeps 88 mV at ss_cold and 0.17 V at tt,
+the residual at 500 uA is 0.07 uA at ss_cold, the worst of 20 mismatch samples at tt
+and 5 uA is 0.69 uA (sigma 0.27 uA), and the cutoff is 63 to 221 kHz with 72 to 84
+degrees of margin over the corners. The higher loop gain raises the loop's bump at
+ss_cold and 1.98 V to 1.43 dB against the 1.5 dB peaking row.
+
+The higher common mode also lowered the differential that the outputs reach before the
+loop has nulled, to about 0.45 V at ss_hot, so the boost detector, which started at
+0.68 to 0.92 V with its 1/7 divider, no longer started at the slow corners. Start-up
+read 11.5 us at ss_cold and 12.5 us at ss_hot, and the dark test entry failed at tt,
+ss_cold and ss_hot. With a 1/3 divider the boost starts again, but a 150 ns filter,
+tried so that PRBS runs would average out, let the boost run on and drove the
+differential to -0.55 V at ss_hot, which the slew-limited loop then needed 4 us to
+recover. The filter is back at 20 ns.
+
+Two slow parts were left. The VI0 filter of revision 2 (300 kohm and 4 pF, 1.2 us)
+held I0, and with it ROUT, moving for several microseconds after the supply came up,
+so the differential crept back by 130 mV after the boost had let go. At 100 kohm
+(0.4 us) start-up is 5.5 to 7.3 us and the noise at tt moves from 173.1 to 174.0 nA.
+At ff_hot the dark differential reached only 0.37 V, below the detector's start, and
+the test entry failed with 371 mV left at 20 us. The detector's start follows U_T, so
+no divider served both the cold corners, where the 1 mA eye's filtered differential
+reaches 0.27 V, and the hot ones. The dark start aid (see "Start-up slew boost")
+compares VSINK with VI0 instead and does not depend on the output's range. With it
+the test entry passes at every corner.
+
+The crossings run outside CI then found the same squeeze at slow transistors with
+low resistors, where R_D is smallest and the outputs sit only 0.29 V below the supply.
+At ss with low R and -40 C the loop amplifier lost its gain again (0.60 uA of residual
+at 500 uA without mismatch, cutoff 27 kHz), and start-up took 19.3 us against the 10 us
+row. The PMOS mirror units doubled in width at the same length (MP1 and MP2 to eight
+1 um fingers, MP3 and MP4 to two), which lowers their V_SG by about 0.1 V. Start-up
+there came back to 5.6 us, but the lower mirror pole raised the loop bump at ss_cold
+and 1.98 V to 1.51 dB. The amplifier's tail then went from L = 4 to L = 6 (2.5 to about
+1.7 uA, a third less Gm), which brings the bump to 1.33 dB there and 1.40 dB at fast
+transistors with high R at -40 C, and costs up to 0.8 us of start-up (7.4 us at
+ss_cold, 8.0 us at ss_hot). The worst of 20 mismatch samples at tt and 5 uA is then
+0.72 uA, sigma 0.29 uA (``signoff sim signoff/soatia.toml loop --corner tt --samples 20
+--at iavg=5e-6``).
 
 Held null drifts with the test code
 -----------------------------------
