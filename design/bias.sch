@@ -17,8 +17,8 @@ C {devices/iopin.sym} -200 -40 0 0 {name=p_ITEST lab=ITEST}
 C {devices/iopin.sym} -200 -20 0 0 {name=p_IDAC lab=IDAC}
 T {reference diode, four 5 uA units, long L} 40 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN0_1
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -36,8 +36,8 @@ C {devices/lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {matched unit} 300 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=MN0_2
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -55,8 +55,8 @@ C {devices/lab_pin.sym} 380 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {matched unit} 560 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=MN0_3
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,8 +74,8 @@ C {devices/lab_pin.sym} 640 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {matched unit} 820 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MN0_4
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -93,8 +93,8 @@ C {devices/lab_pin.sym} 900 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {20 uA to the PMOS master} 1080 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 0 0 0 {name=MN1_1
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,8 +112,8 @@ C {devices/lab_pin.sym} 1160 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {matched unit} 1340 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN1_2
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -131,8 +131,8 @@ C {devices/lab_pin.sym} 1420 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {matched unit} 1600 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 0 0 0 {name=MN1_3
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -150,8 +150,8 @@ C {devices/lab_pin.sym} 1680 30 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {matched unit} 1860 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=MN1_4
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -873,8 +873,8 @@ C {devices/lab_pin.sym} 360 1350 0 0 {name=l197 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 1320 0 1 {name=l198 sig_type=std_logic lab=VSS}
 T {fifteen units of MN0, the 75 uA test offset} 560 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1320 0 0 {name=MNO_1
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -892,8 +892,8 @@ C {devices/lab_pin.sym} 640 1350 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 1320 0 0 {name=l202 sig_type=std_logic lab=VSS}
 T {matched unit} 820 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 1320 0 0 {name=MNO_2
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -911,8 +911,8 @@ C {devices/lab_pin.sym} 900 1350 0 0 {name=l205 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 1320 0 0 {name=l206 sig_type=std_logic lab=VSS}
 T {matched unit} 1080 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1320 0 0 {name=MNO_3
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -930,8 +930,8 @@ C {devices/lab_pin.sym} 1160 1350 0 0 {name=l209 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 1320 0 0 {name=l210 sig_type=std_logic lab=VSS}
 T {matched unit} 1340 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1320 0 0 {name=MNO_4
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -949,8 +949,8 @@ C {devices/lab_pin.sym} 1420 1350 0 0 {name=l213 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1320 0 0 {name=l214 sig_type=std_logic lab=VSS}
 T {matched unit} 1600 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1320 0 0 {name=MNO_5
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -968,8 +968,8 @@ C {devices/lab_pin.sym} 1680 1350 0 0 {name=l217 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1320 0 0 {name=l218 sig_type=std_logic lab=VSS}
 T {matched unit} 1860 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 1320 0 0 {name=MNO_6
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -987,8 +987,8 @@ C {devices/lab_pin.sym} 1940 1350 0 0 {name=l221 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 1320 0 0 {name=l222 sig_type=std_logic lab=VSS}
 T {matched unit} 40 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1540 0 0 {name=MNO_7
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1006,8 +1006,8 @@ C {devices/lab_pin.sym} 120 1570 0 0 {name=l225 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1540 0 0 {name=l226 sig_type=std_logic lab=VSS}
 T {matched unit} 300 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1540 0 0 {name=MNO_8
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1025,8 +1025,8 @@ C {devices/lab_pin.sym} 380 1570 0 0 {name=l229 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 1540 0 0 {name=l230 sig_type=std_logic lab=VSS}
 T {matched unit} 560 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1540 0 0 {name=MNO_9
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1044,8 +1044,8 @@ C {devices/lab_pin.sym} 640 1570 0 0 {name=l233 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 1540 0 0 {name=l234 sig_type=std_logic lab=VSS}
 T {matched unit} 820 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 1540 0 0 {name=MNO_10
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1063,8 +1063,8 @@ C {devices/lab_pin.sym} 900 1570 0 0 {name=l237 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 1540 0 0 {name=l238 sig_type=std_logic lab=VSS}
 T {matched unit} 1080 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1540 0 0 {name=MNO_11
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1082,8 +1082,8 @@ C {devices/lab_pin.sym} 1160 1570 0 0 {name=l241 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 1540 0 0 {name=l242 sig_type=std_logic lab=VSS}
 T {matched unit} 1340 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1540 0 0 {name=MNO_12
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1101,8 +1101,8 @@ C {devices/lab_pin.sym} 1420 1570 0 0 {name=l245 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1540 0 0 {name=l246 sig_type=std_logic lab=VSS}
 T {matched unit} 1600 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1540 0 0 {name=MNO_13
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1120,8 +1120,8 @@ C {devices/lab_pin.sym} 1680 1570 0 0 {name=l249 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1540 0 0 {name=l250 sig_type=std_logic lab=VSS}
 T {matched unit} 1860 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 1540 0 0 {name=MNO_14
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1139,8 +1139,8 @@ C {devices/lab_pin.sym} 1940 1570 0 0 {name=l253 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 1540 0 0 {name=l254 sig_type=std_logic lab=VSS}
 T {matched unit} 40 1685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1760 0 0 {name=MNO_15
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1215,8 +1215,8 @@ C {devices/lab_pin.sym} 900 1790 0 0 {name=l269 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 1760 0 0 {name=l270 sig_type=std_logic lab=VSS}
 T {two units of MN0, 10 uA DAC bias sets the LSB} 1080 1685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1760 0 0 {name=MND_1
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1234,8 +1234,8 @@ C {devices/lab_pin.sym} 1160 1790 0 0 {name=l273 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 1760 0 0 {name=l274 sig_type=std_logic lab=VSS}
 T {matched unit} 1340 1685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1760 0 0 {name=MND_2
-W=1
-L=2
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1273,8 +1273,8 @@ C {devices/lab_pin.sym} 1680 1760 0 0 {name=l282 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} -200 0 0 0 {name=p_VBP lab=VBP}
 T {ten fingers of the reference finger, 50 uA} 40 2565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2640 0 0 {name=MNB
-W=10
-L=2
+W=40
+L=8
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
