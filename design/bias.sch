@@ -15,7 +15,7 @@ C {devices/opin.sym} -200 -80 0 0 {name=p_VLOOP lab=VLOOP}
 C {devices/opin.sym} -200 -60 0 0 {name=p_VI0 lab=VI0}
 C {devices/iopin.sym} -200 -40 0 0 {name=p_ITEST lab=ITEST}
 C {devices/iopin.sym} -200 -20 0 0 {name=p_IDAC lab=IDAC}
-T {reference diode, four 5 uA units, long L} 40 -75 0 0 0.2 0.2 {}
+T {reference diode, four 5 uA units at L = 8, long for supply rejection} 40 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN0_1
 W=4
 L=8
@@ -1271,7 +1271,7 @@ C {devices/lab_pin.sym} 1640 1760 0 1 {name=l280 sig_type=std_logic lab=TEST}
 C {devices/lab_pin.sym} 1680 1790 0 0 {name=l281 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 1680 1760 0 0 {name=l282 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} -200 0 0 0 {name=p_VBP lab=VBP}
-T {ten fingers of the reference finger, 50 uA} 40 2565 0 0 0.2 0.2 {}
+T {ten 4 um fingers of the reference unit, 50 uA} 40 2565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2640 0 0 {name=MNB
 W=40
 L=8
