@@ -98,7 +98,10 @@ switches the loop amplifier off, so the integrator holds that null, and switches
 into IN about the nulled point. The tester proceeds as follows.
 
 1. Power the part, apply the 20 uA reference, keep the photodiode dark and hold TEST
-   low for at least 200 us, so the loop has nulled.
+   low for at least 20 us, so the loop has nulled. The test-entry testbench raises TEST
+   at 20 us after a dark power-up and passes the sequence at every corner. Over a
+   300 us sweep the held null drifts by at most 0.4 % of the code span (hold testbench,
+   ff_hot).
 2. Raise TEST and wait 2 us. The DAC reaches 99 % of its full scale about 200 ns after
    TEST, and the rest is margin for the test offset and the held loop.
 3. For each threshold step, set VTH, pulse START, wait for DONE (25 clock cycles at

@@ -120,6 +120,31 @@ close to the pair's. The pair became 16 um / 8 um in weak inversion and each PMO
 threshold mismatch. The worst of 20 samples is now 0.93 uA, and the row
 loop_residual_mismatch holds it to 1 uA.
 
+Supply step moves I0
+--------------------
+
+The supply-step testbench (``vddstep``) raises VDD by 50 mV in 1 ns in data mode at
+5 uA and holds OUT - ROUT to 5 mV, to show that main and replica, which share VBP and
+VDD, move alike (design review R14). They do in the first 100 ns, within 0.4 mV at
+ss_cold. After that ROUT drifts, because the replica's fixed sink follows VI0 while the
+main sink holds on the 59 pF integrator until the loop catches up. The step lifts vp,
+the PMOS master node, by only 44 of the 50 mV, and moves the I0 reference by about
+1.5 %, so VI0 creeps up through its filter and OUT - ROUT reaches 6.4 mV at ss_cold
+after 500 ns (``signoff sim signoff/soatia.toml vddstep --corner ss_cold``, then with a
+600 ns run). Three attempts were made:
+
+1. PMOS mirror units of the bias block at L = 4 instead of 2, same W/L: 10.1 mV.
+2. A PMOS cascode on the I0 mirror with its gate 1.2 V below VDD: 9.2 mV.
+3. The NMOS mirrors from IREF (reference diode, PMOS master feed, test sink, DAC bias
+   and VBP feed) at L = 8 instead of 2, same W/L: 4.96 mV after 500 ns.
+
+The third is kept, since it also brings the DAC step to -0.5 to +1.0 % over the
+corners. A 500 ns window did not cover the whole excursion, so the testbench now
+runs 4 us, and it reads 5.45 mV at ss_cold, 3.3 mV at ss_hot, 3.0 mV at ff_cold,
+1.5 mV at tt and 0.9 mV at ff_hot. The row supply_step_core stays listed. A cascoded
+I0 reference that holds at 1.62 V, or a replica sink held like the main one, would be
+the next step.
+
 Operating point fell back to a transient
 ----------------------------------------
 
@@ -351,16 +376,32 @@ cascode bias could stay off after TEST rose, although the DC operating point loo
 right, so a 1 uA trickle device on VBPC, gated by TEST, now starts it. The full scale
 reaches 99 % about 200 ns after TEST.
 
-Supply crossings
-----------------
+Crossings of the ranges
+-----------------------
 
-The short benches ran once at ff_hot with 1.62 V and at ss_cold with 1.98 V
-(``signoff sim signoff/soatia.toml BENCH --corner CORNER --at vdd=V``). The ac, loop,
-testmode and eye benches held their rows there, but for peaking at ss_cold and 1.98 V,
-which read 1.63 dB against 1.5. That bump is the offset loop's, near 0.7 MHz, where
-the loop gain has fallen to a few tenths and the mirror poles near 2 MHz turn it
-towards -1. The case is kept as the row peaking_ss_cold_high_supply and is listed in
-signoff/pending.
+The corners pair slow transistors with high resistors and capacitors at 1.62 V, and
+fast ones with low at 1.98 V. The ranges of the specification allow more, so each
+block's shortest benches ran once, outside CI, at ten more corners: slow transistors
+with low R and C and fast ones with high (each at -40 and 85 C), fast and hot at
+1.62 V, slow and cold at 1.98 V, and typical transistors at each supply end with each
+temperature end. They were defined in a scratch configuration that includes
+``signoff/soatia.toml`` and run as ``signoff sim CONFIG BENCH --corner CORNER
+--samples 0`` for ac, tia_loop, thd, loop (5 and 500 uA), startup, test_entry,
+testmode, hold, test_dac_dc, strongarm_decide and supply, 110 runs on the final
+design.
+
+The first round found start-up at 19.3 us with slow transistors, low R and -40 C, where
+the loop amplifier ran out of headroom (see "Loop amplifier squeezed by the higher
+output level"). After that fix every row held at all ten corners. The closest figures
+were peaking 1.41 dB (fast, high R, -40 C), the loop bump that peaking_ss_cold_high_supply
+keeps as a row at ss_cold and 1.98 V, hold drift 0.69 % and THD -41.5 dBc (fast and hot
+at 1.62 V), start-up 7.1 us (typical, 1.62 V, 85 C), TIA loop margin 66 deg (slow and cold
+at 1.98 V), transimpedance 69.6 dBOhm (slow, low R, 85 C), DAC step -0.5 to +1.1 %, the
+comparators without a wrong read and at most 2.4 ns of delay, and 8.4 mA of supply
+current (typical, 1.98 V, -40 C).
+
+The earlier supply crossings found the loop bump at ss_cold and 1.98 V at 1.63 dB, and
+it has been the row peaking_ss_cold_high_supply since. It reads 1.34 dB there now.
 
 Test mode lost its centre
 -------------------------
