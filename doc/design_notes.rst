@@ -44,9 +44,8 @@ ss_hot. The first try kept the post-amplifier as it was and read -24.9 dBc at ss
 with HD3 at -32 dBc, because the lift of OUT by the larger V_GS pushed the on-side pair
 device into triode. The post-amplifier loads and degeneration were then sized from the
 two full-steer conditions at 1.62 V (R_D 300 ohm and R_deg 250 ohm at tt, gain near
-1.9). THD now reads -46.2 dBc at tt and -37.0 dBc at worst (ff_hot), and cm_shift
-5.5 mV at ss_hot (``signoff sim signoff/soatia.toml thd`` and ``eye``, each corner,
-``--samples 0``).
+1.9). In the CI run of commit d715c16 THD reads -46.9 dBc at tt and -36.7 dBc at
+worst (ss_hot), and cm_shift 0.9 mV at tt and 8.4 mV at worst (ss_hot).
 
 The outputs now rest 0.33 to 0.41 V below the supply, which moved the comparators'
 input range up (see "Comparator kickback at the top of the range"). M2 grew from 60
@@ -62,31 +61,34 @@ lift current in the sink, not R_f. Three changes of revision 2 cut it: R_f grew 
 same lift, VI0 now reaches the fixed sink through 100 kohm and 4 pF, and the smaller
 R_deg of the post-amplifier refers less of its tails' noise to the input. The noise
 bench lists every device's integrated part in ``noise_devices.txt`` in its run
-folder. Grouped by block and summed in power, input-referred over 1 to 500 MHz
-(``signoff sim signoff/soatia.toml noise``, extracted core):
+folder. Grouped by block and summed in power, input-referred over 1 to 500 MHz, from
+the CI run of commit d715c16 (extracted core):
 
 =================================  ==========  ==========
 Source                              tt (nA)    ff_hot (nA)
 =================================  ==========  ==========
-Offset-loop sink at IN (MOS)            141         156
+Offset-loop sink at IN (MOS)            142         157
 Its degeneration resistors               57          56
 TIA core resistors (mostly R_f)          53          61
 Post-amplifier tails                     38          41
 Fixed sink at RIN                        24          29
+VI0 line                                 21          26
 Main and replica M1                      20          22
 R_deg                                    19          23
-VCAS line                                16          27
-VI0 line                                 12          15
+VCAS line                                16          26
 PMOS load sources                        10          12
-Total                                   173         194
+VBP line (MPB, MNB)                     < 1         < 1
+Total                                   175         195
 =================================  ==========  ==========
 
-ff_hot is the worst corner (150 nA at ss_cold, 165 nA at ff_cold, 177 nA at ss_hot).
+ff_hot is the worst corner (153 nA at ss_cold, 167 nA at ff_cold, 179 nA at ss_hot).
 The sink still dominates. It carries I0 plus the mean light and must stay saturated
-at 0.2 V while IN falls in 1 mA zeros, which bounds its degeneration. The native
-cascode of the DAC mirror, off in data mode, shows ``nan`` in its own entry at tt;
-with a low-Vt cascode in its place the total reads 173.07 nA against 173.11 nA, so the
-figure does not depend on it.
+at 0.2 V while IN falls in 1 mA zeros, which bounds its degeneration. The PMOS load
+sources and their VBP line stay under a tenth of R_f's noise power, as revision 2
+budgeted. The native cascode of the DAC mirror, off in data mode, shows ``nan`` in its
+own entry at tt. With a low-Vt cascode in its place the total read 173.07 nA against
+173.11 nA (single runs before the VI0 filter change), so the figure does not depend
+on it.
 
 Offset-loop amplifier out of headroom
 -------------------------------------
@@ -182,16 +184,16 @@ so dark_on_b falls and MDS opens the same 30 uA into VSINK. Above that point the
 is off, whatever the light, because the sink then carries at least I0. TEST holds it
 off through MDT.
 
-In the eye testbench boost_on stays below 0.02 V at tt, ss_cold and ss_hot
-(boost_on_1ma_max_v), and dark_on_b is printed for the 10 uA receiver
-(dark_aid_10ua_min_v). Settling of the startup testbench with 500 uA is 5.5 us at tt,
-7.3 us at ss_cold, 6.7 us at ss_hot, 4.6 us at ff_cold and 4.9 us at ff_hot, against
-the 10 us row (``signoff sim signoff/soatia.toml startup --corner CORNER``). The 5 us
-budget of the architecture is missed by up to 2.3 us at the slow corners. The boost
-lets go 2.3 to 3.7 us after the supply starts, and the rest is the small-signal loop
-pulling in the undershoot that follows. Dark, with 5 uA, the outputs settle after
-6.9 us at ss_cold, 12.4 us at ss_hot and 8.1 us at ff_hot (``--at iavg=5e-6``), with
-no wrong-sign state, inside the 20 us that the tester waits before TEST.
+In the CI run of commit d715c16, boost_on stays below 0.025 V through the 1 mA eye
+at every corner (boost_on_1ma_max_v) and dark_on_b stays at VDD through the 10 uA eye
+(dark_aid_10ua_min_v). Start-up with 500 uA settles after 6.5 us at tt, 7.3 us at
+ss_cold, 7.4 us at ss_hot, 5.5 us at ff_cold and 6.2 us at ff_hot, against the 10 us
+row. The 5 us budget of the architecture is missed by up to 2.4 us. The boost lets go
+2.3 to 3.6 us after the supply starts, and the rest is the small-signal loop pulling in
+the undershoot that follows. Dark, with 5 uA, the outputs settled after 6.9 us at
+ss_cold, 12.4 us at ss_hot and 8.1 us at ff_hot in single runs before the last loop
+and bias changes (``signoff sim ... startup --at iavg=5e-6``), with no wrong-sign
+state, and the test entry at 20 us passes at every corner in the CI run.
 
 The start-up testbench now runs 30 us instead of 250 us. Its post script still refuses a
 differential that does not end within its band of zero, since the first settling
@@ -277,11 +279,10 @@ headroom. At ss_cold its low-Vt pair sat at 15 mV of V_DS (d1 at 0.60 V, tail at
 0.58 V), the loop gain fell, and the residual at 500 uA read 1.0 uA without mismatch
 (``signoff sim signoff/soatia.toml loop --corner ss_cold --samples 0``). The pair and
 the boost detector's pair are now regular-Vt devices of the same size, whose larger
-V_GS puts their tail 0.2 V lower. The pair keeps 88 mV at ss_cold and 0.17 V at tt,
-the residual at 500 uA is 0.07 uA at ss_cold, the worst of 20 mismatch samples at tt
-and 5 uA is 0.69 uA (sigma 0.27 uA), and the cutoff is 63 to 221 kHz with 72 to 84
-degrees of margin over the corners. The higher loop gain raises the loop's bump at
-ss_cold and 1.98 V to 1.43 dB against the 1.5 dB peaking row.
+V_GS puts their tail 0.2 V lower. The pair then kept 88 mV at ss_cold and 0.17 V at tt,
+and the residual at 500 uA fell to 0.07 uA at ss_cold (single runs). The higher loop
+gain raised the loop's bump at ss_cold and 1.98 V to 1.43 dB against the 1.5 dB
+peaking row.
 
 The higher common mode also lowered the differential that the outputs reach before the
 loop has nulled, to about 0.45 V at ss_hot, so the boost detector, which started at
@@ -313,9 +314,10 @@ there came back to 5.6 us, but the lower mirror pole raised the loop bump at ss_
 and 1.98 V to 1.51 dB. The amplifier's tail then went from L = 4 to L = 6 (2.5 to about
 1.7 uA, a third less Gm), which brings the bump to 1.33 dB there and 1.40 dB at fast
 transistors with high R at -40 C, and costs up to 0.8 us of start-up (7.4 us at
-ss_cold, 8.0 us at ss_hot). The worst of 20 mismatch samples at tt and 5 uA is then
-0.72 uA, sigma 0.29 uA (``signoff sim signoff/soatia.toml loop --corner tt --samples 20
---at iavg=5e-6``).
+ss_cold, 8.0 us at ss_hot). In the CI run of commit d715c16 the worst of 20 mismatch
+samples at tt and 5 uA is 0.71 uA, the residual without mismatch is 0.10 uA or less at
+every corner with 5 and 500 uA, the cutoff is 51 to 171 kHz and the loop's phase
+margin 73.6 to 84.3 degrees over the corners.
 
 Held null drifts with the test code
 -----------------------------------
@@ -328,7 +330,9 @@ not the cause, since it moves VSINK by only 4 uV in that time. TEST now pulls d1
 to VDD (MCL1, MCL2) and m to VSS (MCLM), so MP3, MP4 and MN4 sit at zero gate drive
 and the pair's leakage goes to the supply. The drift is then the same at both codes,
 2.0 mV at ff_hot (0.47 % of the code span) and under 0.21 mV at the other corners
-(``signoff sim signoff/soatia.toml hold --corner CORNER``). The 24 mV seen earlier at
+(``signoff sim signoff/soatia.toml hold --corner CORNER``). With the later loop and
+bias changes the CI run of commit d715c16 reads 3.5 mV at ff_hot (0.73 % of the span)
+and 0.18 % or less elsewhere. The 24 mV seen earlier at
 ff_hot was not reproduced in this testbench, where the design before this change read
 2.5 mV at code 0.
 
@@ -484,10 +488,9 @@ over the corners and the test codes) and see about 300 ohm, and the benches foll
 that range and source. INN now reaches the comparator through RTH, a resistor of the
 post-amplifier load's own shape, so both inputs see the same impedance and the kick
 stays common mode. Without it the new range still gave 12 wrong reads at ff_cold and
-1.82 V. With it every read is right at every corner and level, the delay is 3.0 ns at
+1.82 V. With it every read is right at every corner and level, the delay is 2.4 ns at
 worst (ss_hot, 1.0 V), and the worst offset of 8 samples is 9.4 mV at ff_cold against
-the 15 mV row (``signoff sim signoff/soatia.toml strongarm_decide`` and
-``strongarm_offset``, each corner).
+the 15 mV row (CI run of commit d715c16).
 
 DAC step high at ff_hot
 -----------------------
@@ -501,9 +504,11 @@ cascoded units add 0.6 %. At ss_cold the step is 1.40 % low. A cascode on the mi
 holds its drain near the reference diode's voltage. A regular or low-Vt cascode left
 the drain 0.3 V low and the step 1.5 to 2.4 % short at every corner, so it is a native
 device (1 um by 0.5 um). At the slow corners the DAC's own bias node sits below the
-reference diode and the cascode cannot help. The step now reads -1.59 % at ss_cold,
--0.94 % at ss_hot, +0.08 % at tt, +0.87 % at ff_cold and +1.64 % at ff_hot
-(``signoff sim signoff/soatia.toml test_dac_dc --samples 0``, each corner).
+reference diode and the cascode cannot help. The step then read -1.59 % at ss_cold
+and +1.64 % at ff_hot (``signoff sim signoff/soatia.toml test_dac_dc --samples 0``).
+Once the mirrors from IREF moved to L = 8 (see "Supply step moves I0") it reads
+-0.52 % at ss_cold to +1.01 % at ff_hot, +0.15 % at tt, in the CI run of commit
+d715c16.
 
 Drawn core
 ----------

@@ -7,11 +7,10 @@ finding below was fixed in the plan before the circuits were drawn. A second set
 came later from another reading of the plan, also without simulation (O1 and O2).
 The test-mode scheme and the offset loop then changed from the plan, and a reviewer
 with no part in the change tried to break it, with small simulations of their own
-(C1 to C6). The
-"Now" column gives figures from the CI run of commit b53471a (``.ci/run`` on a clean
-clone), on the schematic netlists; the loop bench's figures there were lost to a
-probe-name error, so those come from single runs at the corner named
-(``signoff sim``).
+(C1 to C6). Revision 2 of the plan, which closes the corners, was read by one more
+reviewer with no part in it, by hand (R12 to R16). The "Now" column gives figures from the CI run of commit d715c16
+(``.ci/run`` on a clean clone), with the TIA core extracted and the other blocks on
+their schematics, unless a line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -30,14 +29,16 @@ probe-name error, so those come from single runs at the corner named
      - Integrating gm-C loop, filter pole above the crossover, eye judged at zero
        differential.
      - loop at every corner, iavg 5 and 500 uA, printing residual_ua; eye
-     - residual under 0.1 uA at tt, ss_cold and ff_hot, 5 and 500 uA (single runs); eye_10ua 98.5 % or more at every corner
+     - residual 0.10 uA or less at every corner with 5 and 500 uA; eye_10ua 97.1 % or
+       more at every corner
    * - R2
      - Post-amplifier tails budgeted at 150 mV starve at ss_cold, and a 1 mA "1" lifts the
        common mode.
      - blocks thd, cm_shift
      - OUT and ROUT lifted by I0 R_f (I0 = 180 uA), wide low-Vt pair, wide tails.
      - eye printing tail_a_min_v and tail_b_min_v; thd
-     - lit-side tail falls to 0.043 V (ss_cold) to 0.093 V (ff_hot); THD -28.3 dBc and cm_shift 64 mV at ss_hot, listed
+     - lit-side tail falls to 0.10 V (ss_cold) to 0.20 V (ff_hot); THD -36.7 dBc and
+       cm_shift 8.4 mV at worst (ss_hot), both met
    * - R3
      - Test codes 0 to 150 uA drive the chain one way, so even-order error enters the slope.
      - blocks testmode rows
@@ -45,45 +46,48 @@ probe-name error, so those come from single runs at the corner named
        codes sit at -75, -25, +25, +75 uA about the null. (The plan held the sink at
        I0 + 75 uA, which lost the null under mismatch; see the design notes.)
      - testmode printing zt_test_ohm and fit_residual_mv; thd printing hd2_dbc and hd3_dbc
-     - fit residual 0.7 to 8.8 mV; HD2 -28.6 dBc and HD3 -41 dBc at ss_hot
+     - fit residual 0.7 to 6.2 mV; HD2 -37.5 dBc at worst (ff_hot), HD3 -40.5 dBc at
+       worst (ss_hot)
    * - R4
      - Reading OUTP alone assumes a fixed common mode.
      - blocks testmode_corners
      - Two comparators, the slope of OUTP - OUTN is the figure.
      - testmode printing zt_outp_twice_ohm and the tail voltages at codes 0 and 15
-     - twice the OUTP slope reads 3902 against 3624 ohm (ss_cold) and 2997 against 2826 ohm (ff_hot)
+     - twice the OUTP slope reads 4736 against 4544 ohm (ss_cold) and 3307 against 3197
+       ohm (ff_hot)
    * - R5
      - The DAC unit's V_SD moves from 0.68 to 1.30 V over corners, moving the LSB.
      - costs margin
      - Cascoded unit sources and a cascoded reference.
      - testmode printing dac_full_scale_ua
-     - DAC full scale 147 to 154 uA over 20 mismatch samples
+     - DAC full scale 149 to 152 uA over the corners, 147 to 155 uA over 20 mismatch
+       samples
    * - R6
      - No fixed VTH passes the whole bench at every corner.
      - blocks function_corners
      - VTH at the output common mode of the operating point at the bench's own corner.
      - whole at every corner, printing vth_set
-     - function_corners met at all five corners; VTH 0.81 V (ss_hot) to 1.36 V (ff_cold)
+     - function_corners met at all five corners; VTH 1.19 V (ss_hot) to 1.66 V (ff_cold)
    * - R7
      - A 1 mA run that follows a 10 uA run starts 500 uA away from its operating point.
      - false results
      - Each amplitude has its own receiver in the eye deck, started from its own mean;
        the last two patterns are measured.
      - eye printing cm_1ma_pattern1_v and cm_1ma_pattern2_v
-     - 1 mA common mode equal in both patterns within 0.3 mV at every corner
+     - 1 mA common mode equal in both patterns within 0.1 mV at every corner
    * - R8
      - The replica without input capacitance has more peaking than the main loop, and its
        noise was left out of the budget.
      - costs margin
      - 250 fF MIM dummy at RIN, probe at ROUT and RFB, RC low-pass before the post-amplifier.
      - tia_loop printing pm_main_deg and pm_replica_deg; noise
-     - main 76.5 deg, replica 92.4 deg at ff_cold (worst)
+     - main 68.8 deg, replica 81.8 deg at ss_cold (worst for both), on the extracted core
    * - R9
      - In 1 mA zeros at ss_cold IN falls to about 0.22 V and the sink leaves saturation.
      - costs margin
      - Wide sink (60 um, 12 fingers) with 150 ohm degeneration.
      - eye printing in_1ma_min_v
-     - IN falls to 0.13 V at ss_cold in 1 mA zeros; eye_1ma 76.6 % or more
+     - IN falls to 0.12 V at ss_cold in 1 mA zeros; eye_1ma 73.8 % or more
    * - R10
      - PASS alone gives the tester two points of the slope.
      - minor
@@ -103,14 +107,14 @@ probe-name error, so those come from single runs at the corner named
      - The loop amplifier is a current-mirror OTA whose NMOS mirror output reaches near
        VSS. More light raises the sink current.
      - loop printing ota_out_v at every corner
-     - loop amplifier output 0.69 V (ff_hot, 5 uA) to 0.96 V (ss_cold, 500 uA), single runs
+     - loop amplifier output 0.66 V (ff_hot, 5 uA) to 0.95 V (ss_cold, 500 uA)
    * - O2
      - The integrator nulls its own offset, which then sits at the slicing point; no run
        with mismatch covered the loop.
      - blocks eye_10ua in production
      - A weak-inversion pair of 128 um2 and long low-gm PMOS mirror units.
      - project row loop_residual_mismatch, 20 samples at 5 uA, at most 1 uA
-     - worst of 20 samples 1.08 uA in the CI run of commit d681200, after the sinks were rebuilt from units (0.94 uA before); listed in signoff/pending
+     - worst of 20 samples 0.71 uA, met (R15)
    * - C1
      - The test-mode transimpedance reads 28 % high at every corner. The cause given,
        that finger counts do not ratio, came from plain ngspice runs (see R16). Under
@@ -121,28 +125,32 @@ probe-name error, so those come from single runs at the corner named
        single-finger instances, which ratio at every corner.
      - testmode at every corner; planted fault dac_bias_double; fingers bench and
        project row finger_ratio
-     - test-mode error 1.5 to 5.7 % over corners, 8.3 % worst of 20 mismatch samples;
-       finger ratio within 0.002 % at tt, 7.6 % off at ss_cold (``signoff sim``), listed
+     - test-mode error 1.2 to 3.5 % over corners, 6.6 % worst of 20 mismatch samples;
+       finger ratio within 0.002 % at tt, 4 to 8 % off at the process corners in single
+       runs
    * - C2
      - The "75 uA" test sink carries 99 to 118 uA, so the codes are not centred on the null.
      - costs margin
      - As C1, the test sink is fifteen units of the reference's unit.
      - testmode printing y0, y5, y10, y15 and fit_residual_mv
-     - codes read -0.25 to -0.20 V at code 0 and +0.23 to +0.29 V at code 15
+     - codes read -0.33 to -0.24 V at code 0 and +0.24 to +0.35 V at code 15
    * - C3
      - With TEST held, OUTP - OUTN at a fixed code wanders by up to 24 mV over 300 us at
        ff_hot, about 4 % of the code span, which a long VTH sweep would put in the slope.
      - costs margin, not proven to block
-     - None yet. The slow node is not found.
-     - not covered; listed in signoff/pending
-     - open
+     - TEST pulls the loop amplifier's mirror nodes to the rails (MCL1, MCL2, MCLM), so
+       the leakage of its tail switch goes to the supply instead of VSINK.
+     - hold testbench and project row hold_drift (300 us at code 0, at most 1 % of the
+       code span)
+     - 0.73 % at ff_hot, 0.18 % or less at the other corners, met
    * - C4
      - TEST raised before the loop has nulled (it needs 90 to 120 us from power-up)
        freezes the sink far from the null, and PASS reads 0.
      - blocks function in production if allowed
-     - The tester procedure holds TEST low for 200 us, dark, before the test.
-     - datasheet procedure; no bench raises TEST early yet
-     - open, listed
+     - Slew boost and dark start aid on the integrator. The loop nulls within 20 us of a
+       dark power-up, and the tester waits 20 us before TEST.
+     - test_entry testbench and project row test_entry at every corner
+     - passes at every corner, OUTP - OUTN within 0.3 mV of zero when TEST rises
    * - C5
      - The DAC was still settling 2 us after TEST at ss_cold.
      - costs margin
@@ -150,13 +158,15 @@ probe-name error, so those come from single runs at the corner named
        no such capacitor and reaches 99 % of full scale 200 ns after TEST in its own
        check deck; the benches wait 2 us.
      - testmode, whole
-     - testmode rows met; whole circuit passes at every corner
+     - testmode rows met; whole circuit passes at every corner; the DAC reaches full
+       scale within 0.5 % 2 us after TEST at every corner (dac_start)
    * - C6
      - The whole-circuit run keeps 5 uA of light through TEST instead of testing dark.
      - minor, coverage
-     - None yet. A dark whole run needs a re-null time of about 100 us.
-     - not covered; listed in signoff/pending
-     - open
+     - The test-entry testbench powers the part up dark and runs the sequence from that
+       null.
+     - test_entry at every corner
+     - met
    * - R12
      - A shared tail leaves the off-side tail I_T R_deg below the on side's source at
        full steer, as split tails do, and 2.4 mA in R_D of 0.45 to 0.51 kOhm pushes the
@@ -166,14 +176,17 @@ probe-name error, so those come from single runs at the corner named
        (300 and 250 Ohm at tt, gain near 1.9).
      - eye at every corner printing tail_a_min_v and cm_shift_mv; steer (DC sweep of
        OUT over the 1 mA PRBS range) at ss_hot, by hand
-     - NOW_R12
+     - lowest tail 0.10 V (ss_cold) to 0.20 V (ff_hot), cm_shift 8.4 mV at worst
+       (ss_hot); steer at ss_hot: OUT floor 0.14 V, off-side tail 0.13 V, on-side pair
+       V_DS 0.12 V or more, common mode within 57 mV over the whole DC range
    * - R13
      - Degenerating or lengthening the tail sinks needs headroom that full steer does
        not have.
      - costs margin
      - Tail noise cut through the smaller R_deg.
      - noise breakdown at tt and ff_hot in the design notes ("Noise after revision 2")
-     - NOW_R13
+     - noise 175 nA at tt and 195 nA at ff_hot (worst), post-amplifier tails 38 and 41 nA
+       of it
    * - R14
      - The PMOS sources' bias line multiplies its reference's noise by the mirror
        ratio squared, and sharing VBP does not cancel it.
@@ -181,14 +194,16 @@ probe-name error, so those come from single runs at the corner named
      - VBP filtered inside tia_core by 200 kOhm and 2 pF to VDD (0.4 MHz).
      - noise breakdown naming the PMOS sources and the VBP line; vddstep with the
        project row supply_step_core
-     - NOW_R14
+     - PMOS load sources 10 nA and VBP line under 1 nA at tt; after a 50 mV supply step
+       OUT and ROUT agree within 0.4 mV for 100 ns, then the I0 reference moves them
+       apart by up to 5.45 mV at ss_cold against the 5 mV row, listed with three attempts
    * - R15
      - The loop amplifier's own offset sits at the slicing point, so the same seed
        still misses loop_residual_mismatch.
      - blocks loop_residual_mismatch
      - Loop amplifier pair and mirrors sized for about 1 mV of input offset sigma.
      - loop_residual_mismatch, 20 fixed-seed samples
-     - NOW_R15
+     - worst of 20 samples 0.71 uA against 1 uA, met
    * - R16
      - The comparator and DAC check decks ran plain ngspice without the kit's
        ``set ngbehavior=hsa``, so multi-finger devices were binned by their total width
@@ -199,7 +214,6 @@ probe-name error, so those come from single runs at the corner named
        fed by the bias block, and the note on finger counts and C1 are corrected.
      - strongarm_decide, strongarm_cin, strongarm_offset (8 samples), test_dac_dc,
        test_dac_off, test_dac_enable and fingers at every corner
-     - single ``signoff sim`` runs at the five corners: 5 mV missed at ff_cold with 1.4 V
-       inputs (7.9 mV of kickback offset), offset 17.1 mV worst at ff_cold, DAC step
-       +2.13 % at ff_hot, finger ratio 7.6 % off at ss_cold; all four listed, the other
-       rows met
+     - every comparator and DAC row met at every corner: offset 9.4 mV at worst
+       (ff_cold), delay 2.4 ns at worst (ss_hot), DAC step -0.5 to +1.0 %; finger ratio
+       0.001 % at tt
