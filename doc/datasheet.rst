@@ -80,14 +80,17 @@ The sequencer ``soatia_seq`` runs from the 50 MHz tester clock.
 Normal operation
 ----------------
 
-The TIA's output and its replica's rest at V_GS(M1) + I0 R_f, about 1.07 V at the
-typical corner, where I0 = 180 uA flows through each feedback resistor into a sink. The
-post-amplifier compares the main output with the replica, low-pass filtered at 4 MHz.
-The offset loop filters OUTP and OUTN at 3 MHz, integrates their difference on 59 pF
-and drives the main sink, so the mean photocurrent is removed at IN and OUTP - OUTN
-rests at zero. The loop's low cutoff follows the sink's gm and stays between about 75
-and 135 kHz at 5 uA and 500 uA of mean light. From power-up the loop needs about 90 to
-120 us to null (see Results).
+The TIA's output and its replica's rest at V_GS(M1) + I0 R_f, about 1.10 V at the
+typical corner, where I0 = 120 uA flows through each 3 kohm feedback resistor into a
+sink. A PMOS source beside each load resistor carries about 1 mA of M1's current. The
+post-amplifier compares the main output with the replica, low-pass filtered at 4 MHz,
+and its outputs rest 0.33 to 0.41 V below the supply. The offset loop filters OUTP and
+OUTN at about 3.5 MHz, integrates their difference on 59 pF and drives the main sink,
+so the mean photocurrent is removed at IN and OUTP - OUTN rests at zero. Its low cutoff
+stays between 51 and 171 kHz over the corners at 5 uA and 500 uA of mean light. From
+power-up with 500 uA of light the outputs settle within 7.5 us at every corner, and a
+dark part nulls well inside the 20 us that the tester waits (CI run of commit
+d715c16).
 
 Production test
 ---------------
@@ -100,8 +103,8 @@ into IN about the nulled point. The tester proceeds as follows.
 1. Power the part, apply the 20 uA reference, keep the photodiode dark and hold TEST
    low for at least 20 us, so the loop has nulled. The test-entry testbench raises TEST
    at 20 us after a dark power-up and passes the sequence at every corner. Over a
-   300 us sweep the held null drifts by at most 0.4 % of the code span (hold testbench,
-   ff_hot).
+   300 us sweep the held null drifts by at most 0.73 % of the code span (hold
+   testbench, ff_hot, in the CI run of commit d715c16).
 2. Raise TEST and wait 2 us. The DAC reaches 99 % of its full scale about 200 ns after
    TEST, and the rest is margin for the test offset and the held loop.
 3. For each threshold step, set VTH, pulse START, wait for DONE (25 clock cycles at
@@ -121,148 +124,283 @@ state.
 Results
 -------
 
-Figures from the CI run of commit d681200 (.ci/run on a clean clone, 2026-12-21), every analog figure from the schematic netlists with estimated wire loads; no block is drawn yet, so none comes from an extracted layout. The model rows come from the Python model. Worst is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names its own; rows listed in signoff/pending are unmet.
+Figures from the CI run of commit d715c16 (``.ci/run`` on a clean clone, 2026-12-22).
+Every testbench that contains the TIA core simulates its extracted layout, and the other
+blocks are still schematics with estimated wire loads, so signoff calls those rows "on
+the schematic". The model rows come from the Python model. The tt column gives the
+typical corner, and Worst is taken over the five corners unless the row names its
+own. Rows listed in signoff/pending are unmet.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
+     - tt
      - Worst
      - Where
      - Status
    * - Transimpedance, differential, at 10 MHz
      - at least 66 dBOhm
-     - 68.542
+     - 71.65
+     - 69.795
      - ff_hot
-     - met on the schematic
+     - met on the extracted core, other blocks schematic
    * - -3 dB bandwidth of the transimpedance
      - at least 450 MHz
-     - 573.38
+     - 1015
+     - 820.81
      - ss_hot
-     - met on the schematic
+     - met on the extracted core, other blocks schematic
    * - Peaking of the transimpedance above its 10 MHz value
      - at most 1.5 dB
-     - 1.1763
+     - 1.176
+     - 1.3131
      - ff_cold
-     - met on the schematic
+     - met on the extracted core, other blocks schematic
    * - Phase margin of the TIA feedback loop
      - at least 50 deg
-     - 76.515
-     - ff_cold
-     - met on the schematic
+     - 72.22
+     - 68.832
+     - ss_cold
+     - met on the extracted core, other blocks schematic
    * - Input-referred noise current, 1 to 500 MHz, rms
      - at most 400 nA
-     - 270.95
+     - 174.7
+     - 195.43
      - ff_hot
-     - met on the schematic
+     - met on the extracted core, other blocks schematic
    * - THD at 150 uA peak-to-peak, 50 MHz
      - at most -30 dBc
-     - -28.315
+     - -46.94
+     - -36.685
      - ss_hot
-     - missed on the schematic
+     - met on the schematic
    * - Output common-mode shift, 10 uA against 1 mA PRBS
      - at most 50 mV
-     - 64.168
+     - 0.8688
+     - 8.4218
      - ss_hot
-     - missed on the schematic
+     - met on the schematic
    * - Vertical eye opening at 1 mA peak-to-peak, share of the differential swing
      - at least 50 %
-     - 76.804
+     - 91.8
+     - 73.804
      - ff_hot
      - met on the schematic
    * - Vertical eye opening at 10 uA peak-to-peak (the eye must be open)
      - at least 1 %
-     - 98.556
-     - ff_hot
+     - 98.8
+     - 97.092
+     - ss_hot
      - met on the schematic
    * - Low cutoff set by the offset loop, at 5 uA and 500 uA mean photocurrent
      - at most 1000 kHz
-     - 184.34
+     - 126.6
+     - 170.55
      - ff_cold iavg=0.0005
      - met on the schematic
    * - Phase margin of the offset loop, at 5 uA and 500 uA mean photocurrent
      - at least 60 deg
-     - 78.182
+     - 76.28
+     - 73.597
      - ff_cold iavg=0.0005
      - met on the schematic
    * - Power-up to a settled output, 500 uA mean photocurrent
      - at most 10 us
-     - 121.23
-     - ss_cold
-     - missed on the schematic
+     - 6.46
+     - 7.4436
+     - ss_hot
+     - met on the schematic
    * - Test-mode transimpedance against the AC value, untrimmed
      - at most 10 %
-     - 5.6838
+     - 2.849
+     - 3.5021
      - ff_hot
      - met on the schematic
    * - Test-mode transimpedance against the AC value, fixed-seed mismatch
      - at most 10 %
-     - 8.2808
-     - tt sample 4
+     - -
+     - 6.637
+     - tt sample 1
      - met on the schematic
    * - Supply current, test circuits off
      - at most 14 mA
-     - 5.3474
+     - 7.634
+     - 7.6341
      - tt
      - met on the schematic
    * - Whole circuit: open eye at 10 uA PRBS, then the test sequence passes
      - at least 1
+     - 1
      - 1
      - tt
      - met on the schematic
    * - Whole circuit at every corner
      - at least 1
      - 1
+     - 1
      - tt
      - met on the schematic
    * - Model bandwidth against the extracted core
      - at most 10 %
-     - 10.016
-     - ss_cold
-     - missed on the schematic
+     - 1.209
+     - 1.2092
+     - tt
+     - met from the model, extracted core in the chain
    * - Sensitivity at 1e-9 BER, 2^15-1 PRBS, from the model
      - at most 5 uApp
-     - 3.4658
+     - 2.264
+     - 2.5119
      - ff_hot
-     - met on the schematic (stretch)
+     - met from the model, extracted core in the chain (stretch)
    * - Overload (1 mA) over sensitivity, from the model
      - at least 46 dB
-     - 49.204
+     - 52.9
+     - 52
      - ff_hot
-     - met on the schematic (stretch)
+     - met from the model, extracted core in the chain (stretch)
    * - Self-checking cocotb bench around the model, failed tests
      - at most 0
+     - 0
      - 0
      - tt
      - met
    * - Outputs unknown after reset in Icarus
      - at most 0
      - 0
+     - 0
      - tt
      - met
    * - Worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
+     - 11.87
      - 11.869
      - tt
      - met
    * - Worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
      - 0.101
+     - 0.101
      - tt
      - met
    * - Violations after detailed routing
      - at most 0
      - 0
+     - 0
      - tt
      - met
    * - Offset-loop residual at zero differential, input-referred, 5 uA mean, fixed-seed mismatch
      - at most 1 uA
-     - 1.0789
-     - tt iavg=5e-06 sample 12
-     - missed on the schematic
+     - -
+     - 0.71489
+     - tt iavg=5e-06 sample 10
+     - met on the schematic
    * - Peaking of the transimpedance, slow transistors at -40 C and 1.98 V
      - at most 1.5 dB
-     - 1.2029
+     - -
+     - 1.3435
      - ss_cold vdd=1.98
+     - met on the extracted core, other blocks schematic
+   * - OUT against ROUT after a 50 mV supply step in 1 ns, from 1 ns after the edge
+     - at most 5 mV
+     - 1.517
+     - 5.4483
+     - ss_cold
+     - missed on the schematic
+   * - Wrong reads of both comparators at 5 mV from the post-amplifier's load resistor, out of 32
+     - at most 0 reads
+     - 0
+     - 0
+     - tt level=0
+     - met on the schematic
+   * - Worst delay from the strobe to the comparator output at 5 mV
+     - at most 5 ns
+     - 1.28
+     - 2.44
+     - ss_hot level=0
+     - met on the schematic
+   * - Supply current of both comparators 100 ns after the last strobe
+     - at most 500 nA
+     - 9.566
+     - 240.35
+     - ff_hot level=0
+     - met on the schematic
+   * - Capacitance at a comparator's INP while idle, at 100 MHz
+     - at most 20 fF
+     - 15.57
+     - 16.149
+     - ss_cold level=1
+     - met on the schematic
+   * - Input-referred offset of a comparator, fixed-seed mismatch
+     - at most 15 mV
+     - -
+     - 9.375
+     - ff_cold level=1 sample 1
+     - met on the schematic
+   * - DAC LSB from codes 0 and 15 against 10 uA, bias from the bias block, IOUT at 0.6 V
+     - at least -2, at most 2 %
+     - 0.1524
+     - 1.0128
+     - ff_hot
+     - met on the schematic
+   * - DAC nonlinearity against the line through codes 0 and 15
+     - at most 2 % FS
+     - 3.812e-12
+     - 4.9238e-11
+     - ss_cold
+     - met on the schematic
+   * - DAC nonlinearity against the line through codes 0 and 15, fixed-seed mismatch
+     - at most 2 % FS
+     - -
+     - 0.40389
+     - tt sample 9
+     - met on the schematic
+   * - Spread of the DAC full scale with IOUT from 0.3 to 0.9 V
+     - at most 0.5 %
+     - 0.03866
+     - 0.096456
+     - ss_hot
+     - met on the schematic
+   * - Leakage into IOUT with TEST low, IOUT from 0.2 to 0.9 V, codes at 15
+     - at most 10 nA
+     - 0.0208
+     - 0.025439
+     - ff_hot
+     - met on the schematic
+   * - Capacitance at IOUT with TEST low, at 100 MHz, IOUT at 0.2, 0.6 and 0.9 V
+     - at most 30 fF
+     - 13.07
+     - 14.786
+     - ss_hot
+     - met on the schematic
+   * - DAC full scale 2 us after TEST rises, against a copy held on
+     - at most 0.5 %
+     - 0
+     - 0
+     - tt
+     - met on the schematic
+   * - DAC current into IOUT before TEST rises, codes at 15
+     - at most 10 nA
+     - 0.008404
+     - 0.013039
+     - ff_hot
+     - met on the schematic
+   * - Worst error of a multi-finger device against as many single-finger copies
+     - at most 1 %
+     - 0.001228
+     - 0.0012281
+     - tt
+     - met
+   * - Dark power-up, TEST at 20 us, the production sequence passes
+     - at least 1
+     - 1
+     - 1
+     - tt
+     - met on the schematic
+   * - Drift of OUTP - OUTN over 300 us with TEST held, share of the code span
+     - at most 1 %
+     - 0.04224
+     - 0.73154
+     - ff_hot
      - met on the schematic

@@ -8,9 +8,9 @@ came later from another reading of the plan, also without simulation (O1 and O2)
 The test-mode scheme and the offset loop then changed from the plan, and a reviewer
 with no part in the change tried to break it, with small simulations of their own
 (C1 to C6). Revision 2 of the plan, which closes the corners, was read by one more
-reviewer with no part in it, by hand (R12 to R16). The "Now" column gives figures from the CI run of commit d715c16
-(``.ci/run`` on a clean clone), with the TIA core extracted and the other blocks on
-their schematics, unless a line names another run.
+reviewer with no part in it, by hand (R12 to R16). The "Now" column gives figures from
+the CI run of commit d715c16 (``.ci/run`` on a clean clone), with the TIA core
+extracted and the other blocks on their schematics, unless a line names another run.
 
 .. list-table::
    :header-rows: 1
