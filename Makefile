@@ -66,7 +66,7 @@ signoff: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

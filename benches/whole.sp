@@ -1,5 +1,6 @@
 * Soatia whole: PRBS at 10 uA with an open eye, then the production test sequence
 .include ../design/soatia_afe.spice
+.include seq_tester.spice
 .include ../build/stim/whole_light.spice
 .param vdd=1.8
 
@@ -23,14 +24,7 @@ vtest test_a 0 PWL(0 0 445n 0 445.1n {vdd})
 vstart start_a 0 PWL(0 0 2.445u 0 2.4451u {vdd} 2.485u {vdd} 2.4851u 0)
 
 * sequencer
-.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/soatia_seq.vvp"] delay=10p
-.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-aseq_in [clk_a rst_a start_a test_a cmpp_a cmpn_a] [clk rst_n start test cmpp cmpn] seq_in
-aseq [clk rst_n start test cmpp cmpn]
-+ [code3 code2 code1 code0 strobe done_d pass_d result7 result6 result5 result4 result3 result2 result1 result0]
-+ seq_cosim
-aseq_out [code3 code2 code1 code0 strobe done_d pass_d] [d3_a d2_a d1_a d0_a strobe_a done pass] seq_out
+xseq clk_a rst_a start_a test_a cmpp_a cmpn_a d3_a d2_a d1_a d0_a strobe_a done pass seq_tester
 
 .control
 save v(outp) v(outn) v(pass) v(done) v(d0_a) v(d1_a) v(d2_a) v(d3_a) v(cmpp_a) v(cmpn_a) v(strobe_a)
