@@ -9,7 +9,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 PRBS := $(PYTHON) benches/prbs.py --order 7 --rate 622.08e6 --edge 100e-12 --low 0 --lead 5e-9
 STIMULI := build/stim/prbs7_10u.spice build/stim/prbs7_1m.spice build/stim/whole_light.spice
 
-.PHONY: build netlists layout cosim stimuli sim logic flow test signoff clean
+.PHONY: build netlists layout cosim stimuli sim levels logic flow test signoff clean
 
 build: netlists layout cosim stimuli
 
@@ -50,6 +50,15 @@ build/stim/whole_light.spice: benches/prbs.py
 # whole circuit at typical
 sim: build
 	signoff sim signoff/soatia.toml whole --corner tt
+
+# the sequencer bench's output levels at the four test codes, from the model at tt;
+# the row model_levels_table fails when the committed copy drifts from it, so the run
+# that writes a new table reports that row unmeasured or failed; the copy follows it
+levels: build
+	rm -rf build/levels
+	-signoff sim signoff/soatia.toml model --corner tt --out build/levels
+	@test -s build/levels/spec/model/tt/levels.csv || { echo "the model wrote no levels"; exit 1; }
+	cp build/levels/spec/model/tt/levels.csv tests/cases/model_levels_tt.csv
 
 # sequencer bench and flow by hand
 logic:

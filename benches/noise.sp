@@ -12,6 +12,8 @@ cpd IN VDD 250f
 .control
 * the last argument lists each device's integrated part in the noise2 plot
 noise v(outp, outn) ipd dec 40 1e6 500e6 1
+setplot noise1
+wrdata noise_density.dat inoise_spectrum
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 let on_rms_mv = onoise_total * 1e3

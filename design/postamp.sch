@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 900 -30 0 0 {name=l10 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l11 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {380 ohm degeneration, gain near 2 and linear at 150 uA pp} 1080 -75 0 0 0.2 0.2 {}
+T {250 ohm degeneration, sized with R_D for full steer at 1.62 V, linear at 150 uA pp} 1080 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1140 0 0 0 {name=RDEG
 W=5.73
 L=3.2
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 380 190 0 0 {name=l21 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 340 220 0 1 {name=l22 sig_type=std_logic lab=VTAIL}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {500 ohm load, pole near 1.3 GHz on 150 fF} 560 145 0 0 0.2 0.2 {}
+T {300 ohm load, pole near 2 GHz on 150 fF, outputs 0.33 to 0.41 V below VDD} 560 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 220 0 0 {name=RDA
 W=5.73
 L=4

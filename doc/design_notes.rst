@@ -597,3 +597,42 @@ extraction.
 The planted layout fault (``tests/faults/res_stub_far_pad.patch``) starts each
 channel stub at the far pad of its segment, which bypasses RF2 and RFR2 in R_f and
 RL1, RL2 and RLR2 in R_L. LVS catches it by the short from OUT to VDD that follows.
+
+Sensitivity from the noise window
+---------------------------------
+
+The model took the input-referred density over 1 to 500 MHz, the specification's noise
+window, for its 1e-9 BER sensitivity, and read 2.26 uApp and 52.9 dB of dynamic range at
+tt. The limiting amplifier after Soatia sees the whole output noise, and 48 % of its
+power lies between 0.5 and 2 GHz, above the window, where the chain is still near its
+mid-band gain. The model now integrates the chain's output noise (``.noise`` of
+OUTP - OUTN) and refers it by the mid-band transimpedance. The first try swept to
+20 GHz and refused its own figure, as the sweep's top decade still held 11.6 % of the
+power: the post-amplifier's load noise on 150 fF falls only as 1/f in amplitude. The
+sweep now runs from 10 kHz to 100 GHz, the part above it is added from the power law
+fitted over the top decade, and a slope shallower than f^-0.5 or a tail above 5 % of
+the whole is refused. On the 20 GHz sweep with its tail added (f^-0.99, 1.6 % of the
+power) the full-band noise at tt is 301 nA against 178 nA in the window, which gives
+3.83 uApp and 48.3 dB. Both figures are printed, and the sensitivity and dynamic range
+rows use the full-band one. The photodiode is a noiseless source in every bench, so its
+shot noise is left out of both; the model prints what it would add over the full band
+at 5 uA mean (42 nA at tt). Figures from the model bench at tt.
+
+Model fits over the chain's band
+--------------------------------
+
+Each block response was fitted with one pole from a decade below its own -3 dB edge to
+1.5 times the edge. With the planted fault of two post-amplifier load segments in
+parallel, the post-amplifier's edge moved to 5.6 GHz at ff_hot, its band reached
+8.4 GHz, where its next pole lies, and the fit strayed 27 %, so the model refused to
+run rather than report the fault's transimpedance. Every block is now fitted over one
+band, 100 MHz to 2 GHz, where the chain's closed-loop poles and its eye are set. With
+the fault the model then reads 64.2 dBOhm at ff_hot (model_transimpedance, 66) and
+agrees with the faulty chain's bandwidth within 0.18 % (model bench at ff_hot on the
+patched copy). On the block files of the CI run of commit d715c16 the new band moves the
+bandwidth agreement from 0.37 to 1.21 % to 0.30 to 2.02 % over the corners, and the
+fits stray from their block runs by up to 8.4 % (the TIA's pole), 14.1 % (its output
+resistance, whose impedance has a shoulder near 1 GHz) and 4.4 % (the post-amplifier
+with its input network); the model bench prints each beside the block run it came from.
+No second pole was fitted: with the extracted core the model holds within 10 % at every
+corner without one, where it had read 10.02 % at ss_cold with the schematic core.

@@ -1,7 +1,13 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run: transimpedance against frequency, and the two eyes."""
+"""Datasheet plots from a sign-off run: transimpedance, eyes, noise density and the test-mode transfer.
+
+    python3 doc/plots.py build/signoff/soatia/spec --out doc
+
+The drawn core's picture comes from doc/layout_plot.py.
+"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +21,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import eyemeas  # noqa: E402
 
 RATE = 622.08e6
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+TEST_CODES = (0, 5, 10, 15)
+DAC_LSB_UA = 10
 
 
 def transimpedance(run, corners, out):
@@ -52,13 +61,65 @@ def eye(run, corner, out):
     figure.savefig(out)
 
 
+def noise_density(run, corners, out):
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in corners:
+        wave = eyemeas.read_wrdata(run / "noise" / corner / "noise_density.dat", scale="frequency")
+        axis.loglog(wave.time, wave.column("inoise_spectrum") * 1e12, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (pA/rtHz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def measured(log, names):
+    """Values of ngspice's `name = value` measure lines in a run log; a missing one fails."""
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"{log}: no {', '.join(missing)}")
+    return found
+
+
+def test_transfer(run, corners, out):
+    """OUTP and OUTN at the four test codes, from the testmode bench's held levels."""
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100)
+    current = [(code - 7.5) * DAC_LSB_UA for code in TEST_CODES]
+    for corner in corners:
+        names = [f"{kind}{code}" for kind in ("p", "y") for code in TEST_CODES]
+        values = measured(run / "testmode" / corner / "run.log", names)
+        outp = [values[f"p{code}"] for code in TEST_CODES]
+        outn = [values[f"p{code}"] - values[f"y{code}"] for code in TEST_CODES]
+        line, = axes[0].plot(current, outp, "o-", label=corner)
+        axes[0].plot(current, outn, "s--", color=line.get_color())
+        axes[1].plot(current, [1e3 * values[f"y{code}"] for code in TEST_CODES], "o-", label=corner)
+    axes[0].set_title("OUTP (circles), OUTN (squares)", fontsize=9)
+    axes[0].set_ylabel("output (V)")
+    axes[1].set_title("OUTP - OUTN", fontsize=9)
+    axes[1].set_ylabel("mV")
+    for axis in axes:
+        axis.set_xlabel("DAC current into IN about the null (uA)")
+        axis.grid(True, alpha=0.3)
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="spec folder of a sign-off run, e.g. build/signoff/soatia/spec")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
-    transimpedance(args.run, ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"], args.out / "transimpedance.png")
+    transimpedance(args.run, CORNERS, args.out / "transimpedance.png")
     eye(args.run, "tt", args.out / "eye_tt.png")
+    noise_density(args.run, CORNERS, args.out / "noise_density.png")
+    test_transfer(args.run, CORNERS, args.out / "test_transfer.png")
     return 0
 
 

@@ -138,6 +138,46 @@ def integrated_noise(flicker, white, square, low, high):
     return math.sqrt(flicker * math.log(high / low) + white * (high - low) + square * (high ** 3 - low ** 3) / 3.0)
 
 
+def band_power(frequency, density):
+    """Integral of density^2 over frequency, trapezoids on the given points."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ModelError("the noise spectrum's frequencies do not rise")
+    return float(np.trapezoid(np.asarray(density, dtype=float) ** 2, frequency))
+
+
+def full_band_noise(frequency, output_density, midband, tail_limit=0.05):
+    """Output noise from the sweep's start to infinity, referred to the input by the mid-band transimpedance.
+
+    The limiting amplifier sees all of the output noise, not the 1 to 500 MHz window. Past
+    the chain's roll-off the density falls as a power of frequency, n ~ f^s, fitted over the
+    sweep's top decade; the power above the sweep, n_top^2 f_top / (-2 s - 1), is added. The
+    figure is refused when the tail does not converge (s >= -0.5) or holds more than
+    tail_limit of the whole, since then the sweep stops too soon.
+    Returns (input-referred rms, output rms, the tail's share, s).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(output_density, dtype=float)
+    swept = band_power(frequency, density)
+    top = frequency >= frequency[-1] / 10
+    if top.sum() < 4 or np.any(density[top] <= 0):
+        raise ModelError("too few positive points in the output noise's top decade")
+    slope = float(np.polyfit(np.log(frequency[top]), np.log(density[top]), 1)[0])
+    if slope >= -0.5:
+        raise ModelError(f"the output noise falls as f^{slope:.2f} at the top of the sweep: sweep higher")
+    tail = density[-1] ** 2 * frequency[-1] / (-2 * slope - 1)
+    total = swept + tail
+    if tail / total > tail_limit:
+        raise ModelError(f"{100 * tail / total:.1f}% of the output noise lies above the sweep: sweep higher")
+    output_rms = math.sqrt(total)
+    return output_rms / abs(midband), output_rms, tail / total, slope
+
+
+def noise_bandwidth(frequency, response, midband):
+    """Noise-equivalent bandwidth: the integral of |Zt|^2 over frequency, over |Zt(mid-band)|^2."""
+    return band_power(frequency, np.abs(response)) / abs(midband) ** 2
+
+
 # large signal
 
 def large_signal(current, diff, common, amplitudes, slope_span=5e-6):
@@ -169,6 +209,38 @@ def large_signal(current, diff, common, amplitudes, slope_span=5e-6):
         shift = (np.interp(high, current, common) + np.interp(low, current, common)) / 2 - common_centre
         results.append((amplitude, swing / (slope * amplitude), shift))
     return centre, slope, results
+
+
+def static_distortion(current, diff, centre, amplitude, harmonics=9, points=512):
+    """THD of OUTP - OUTN for a sine of the given peak-to-peak amplitude about the centre.
+
+    The sine runs through the held DC transfer, so this is the static part of the
+    distortion alone; the transistor bench's 50 MHz figure adds the dynamic part.
+    """
+    current = np.asarray(current, dtype=float)
+    low, high = centre - amplitude / 2, centre + amplitude / 2
+    if low < current[0] or high > current[-1]:
+        raise ModelError(f"{amplitude:.3g} A peak-to-peak runs off the sweep")
+    phase = 2 * math.pi * np.arange(points) / points
+    output = np.interp(centre + amplitude / 2 * np.sin(phase), current, diff)
+    spectrum = np.abs(np.fft.rfft(output))
+    fundamental = spectrum[1]
+    rest = math.sqrt(float(np.sum(spectrum[2:harmonics + 1] ** 2)))
+    if fundamental <= 0 or rest <= 0:
+        raise ModelError("no fundamental or no harmonic in the static distortion")
+    return 20 * math.log10(rest / fundamental)
+
+
+def levels(current, outp, outn, centre, offsets):
+    """OUTP and OUTN at centre + each offset, read off the held DC transfer."""
+    current = np.asarray(current, dtype=float)
+    rows = []
+    for offset in offsets:
+        point = centre + offset
+        if point < current[0] or point > current[-1]:
+            raise ModelError(f"{offset:.3g} A from the centre runs off the sweep")
+        rows.append((offset, float(np.interp(point, current, outp)), float(np.interp(point, current, outn))))
+    return rows
 
 
 # sensitivity

@@ -141,6 +141,67 @@ def test_large_signal_refuses_amplitude_off_the_sweep():
         receiver.large_signal(current, current * 1e3, np.zeros_like(current), [1e-3])
 
 
+def test_static_distortion_of_a_cubic():
+    # v = i - k i^3 with i = a sin: the third harmonic is k a^3 / 4 against a - 3 k a^3 / 4
+    current = np.linspace(-1e-3, 1e-3, 20001)
+    k = 1e5
+    diff = current - k * current ** 3
+    amplitude = 150e-6
+    peak = amplitude / 2
+    expected = 20 * math.log10((k * peak ** 3 / 4) / (peak - 3 * k * peak ** 3 / 4))
+    assert receiver.static_distortion(current, diff, 0.0, amplitude) == pytest.approx(expected, abs=0.05)
+
+
+def test_static_distortion_refuses_amplitude_off_the_sweep():
+    current = np.linspace(-1e-4, 1e-4, 201)
+    with pytest.raises(ModelError):
+        receiver.static_distortion(current, current - 1e5 * current ** 3, 0.0, 1e-3)
+
+
+def test_levels_read_off_the_transfer():
+    current = np.linspace(-1e-4, 1e-4, 201)
+    outp, outn = 1.4 + 2e3 * current, 1.4 - 2e3 * current
+    rows = receiver.levels(current, outp, outn, 5e-6, [0.0, -75e-6, 75e-6])
+    assert rows[1] == pytest.approx((-75e-6, 1.4 + 2e3 * -70e-6, 1.4 - 2e3 * -70e-6))
+    with pytest.raises(ModelError):
+        receiver.levels(current, outp, outn, 5e-6, [100e-6])
+
+
+# full-band noise
+
+def test_full_band_noise_of_a_single_pole():
+    # white density through one pole: the output power is S0 pi fp / 2 over all frequencies,
+    # and a sweep to a decade past the pole leaves the rest to the power-law tail
+    pole, white, zt = 1e9, 1e-6, 4e3
+    frequency = np.logspace(3, 10.3, 4001)
+    density = np.sqrt(white / (1 + (frequency / pole) ** 2))
+    noise, output, share, slope = receiver.full_band_noise(frequency, density, zt)
+    assert output == pytest.approx(math.sqrt(white * math.pi * pole / 2), rel=2e-3)
+    assert noise == pytest.approx(output / zt)
+    assert slope == pytest.approx(-1.0, abs=0.05)
+    assert 0.01 < share < 0.05
+
+
+def test_full_band_noise_refuses_a_sweep_that_stops_at_the_pole():
+    frequency = np.logspace(3, 9, 2001)
+    density = np.sqrt(1e-6 / (1 + (frequency / 1e9) ** 2))
+    with pytest.raises(ModelError):
+        receiver.full_band_noise(frequency, density, 4e3)
+
+
+def test_full_band_noise_refuses_a_large_tail():
+    frequency = np.logspace(3, 9.5, 2001)
+    density = np.sqrt(1e-6 / (1 + (frequency / 1e9) ** 2))
+    with pytest.raises(ModelError):
+        receiver.full_band_noise(frequency, density, 4e3)
+
+
+def test_noise_bandwidth_of_a_single_pole():
+    frequency = np.logspace(3, 13, 40001)
+    response = 4e3 / (1 + 1j * frequency / 1e9)
+    assert receiver.noise_bandwidth(frequency, response, 4e3) == pytest.approx(math.pi / 2 * 1e9, rel=1e-3)
+
+
 # parsing
 
 def test_printed_values():

@@ -10,3 +10,8 @@ wrdata chain_noise.dat inoise_spectrum
 setplot noise2
 let in_rms_sim_na = inoise_total * 1e9
 print in_rms_sim_na
+
+* output noise over the whole band, which the decision sees
+noise v(outp, outn) ipd dec 40 1e4 100e9
+setplot noise3
+wrdata chain_onoise.dat onoise_spectrum

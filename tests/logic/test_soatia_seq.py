@@ -1,5 +1,8 @@
 """cocotb testbench of the test sequencer around a model of the two comparators."""
 
+import csv
+from pathlib import Path
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
@@ -10,20 +13,45 @@ SEQUENCE_CODES = [0, 5, 10, 15]
 SETTLE_CYCLES = 4
 RUN_TIMEOUT_CYCLES = 40
 
-# Output levels of the model. The two slopes and the offset differ on purpose, so the threshold
-# sweep has to find eight distinct levels.
-COMMON_MODE_V = 1.1003
-OUTP_SLOPE_V = 0.0141
-OUTN_SLOPE_V = 0.0128
-OUTN_OFFSET_V = 0.0042
+# Output levels at the null and at the four codes, from the receiver model's DC transfer at
+# the typical corner (benches/model.py writes the table, `make levels` commits it).
+LEVELS_TABLE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "model_levels_tt.csv"
+
+
+def read_levels(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    levels = {row["code"]: (float(row["outp_v"]), float(row["outn_v"])) for row in rows}
+    missing = {"null", *map(str, SEQUENCE_CODES)} - set(levels)
+    if missing:
+        raise ValueError(f"{path}: no levels for {', '.join(sorted(missing))}")
+    return levels
+
+
+LEVELS = read_levels(LEVELS_TABLE)
+# the tester's go/no-go threshold: the outputs' common mode at rest
+COMMON_MODE_V = sum(LEVELS["null"]) / 2
+
+
+def _level(code, side):
+    """The table's level at a code; between the table's codes the DAC is linear, so interpolate."""
+    codes = SEQUENCE_CODES
+    if code in codes:
+        return LEVELS[str(code)][side]
+    low = max((c for c in codes if c < code), default=codes[0])
+    high = min((c for c in codes if c > code), default=codes[-1])
+    if low == high:
+        return LEVELS[str(low)][side]
+    fraction = (code - low) / (high - low)
+    return LEVELS[str(low)][side] + fraction * (LEVELS[str(high)][side] - LEVELS[str(low)][side])
 
 
 def nominal_outp(code):
-    return COMMON_MODE_V + OUTP_SLOPE_V * (code - 7.5)
+    return _level(code, 0)
 
 
 def nominal_outn(code):
-    return COMMON_MODE_V + OUTN_OFFSET_V - OUTN_SLOPE_V * (code - 7.5)
+    return _level(code, 1)
 
 
 class Comparators:
@@ -178,7 +206,8 @@ async def test_failing_run(dut):
 @cocotb.test()
 async def test_threshold_sweep(dut):
     step_v = 0.002
-    low_v, high_v = 0.95, 1.25
+    all_levels = [level for code in SEQUENCE_CODES for level in LEVELS[str(code)]]
+    low_v, high_v = round(min(all_levels), 2) - 0.03, round(max(all_levels), 2) + 0.03
     thresholds = [low_v + i * step_v for i in range(round((high_v - low_v) / step_v) + 1)]
 
     comparators = await start_bench(dut, vth=thresholds[0])
@@ -210,7 +239,7 @@ async def test_threshold_sweep(dut):
         differential.append(levels["OUTP"] - levels["OUTN"])
 
     slope = (differential[3] - differential[0]) / (SEQUENCE_CODES[3] - SEQUENCE_CODES[0])
-    true_slope = OUTP_SLOPE_V + OUTN_SLOPE_V
+    true_slope = ((nominal_outp(15) - nominal_outn(15)) - (nominal_outp(0) - nominal_outn(0))) / 15
     dut._log.info(
         "worst level error %.2f mV, differential slope %.3f mV per code (model %.3f)",
         worst_error * 1e3,
@@ -304,7 +333,8 @@ async def test_second_run(dut):
     _, passed = await run_sequence(dut)
     assert passed == 1
 
-    comparators.vth = 1.5
+    # a threshold above every level reads all zeros
+    comparators.vth = max(level for code in SEQUENCE_CODES for level in LEVELS[str(code)]) + 0.05
     await pulse_start(dut)
     await RisingEdge(dut.CLK)
     await FallingEdge(dut.CLK)
