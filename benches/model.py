@@ -44,8 +44,10 @@ FIT_BAND = (100e6, 2e9)              # a sixth of the bit rate to about three ti
 LEVELS_FILE = "levels.csv"
 LEVELS_COMMITTED = ROOT / "tests" / "cases" / "model_levels_tt.csv"
 SAMPLES_PER_BIT = 16
-SWEEP_SPAN = 0.6e-3
-SWEEP_STEP = 2e-6
+SWEEP_SPAN = 0.6e-3                  # past half of the 1 mA amplitude
+SWEEP_STEP = 10e-6
+FINE_SPAN = 0.1e-3                   # past the test codes and the 150 uA THD amplitude
+FINE_STEP = 2e-6
 
 
 def figure(name, value):
@@ -113,13 +115,25 @@ def closed_chain(folder, includes):
 
 
 def held_sweep(folder, includes, operating):
+    """DC transfer with the sink held: 2 uA steps within FINE_SPAN of the centre, 10 uA beyond.
+
+    Every point of this sweep takes ngspice's gmin stepping, about 0.8 s, so the coarse
+    steps carry the 300 uA and 1 mA amplitudes, whose curves are smooth at that scale.
+    """
     title, body = spice.template("dc_hold.sp")
     centre = 5e-6
     values = dict(sink_current=operating["sink_op_ua"] * 1e-6, sink_voltage=operating["in_op_v"],
-                  low=centre - SWEEP_SPAN, high=centre + SWEEP_SPAN, step=SWEEP_STEP)
+                  low=centre - SWEEP_SPAN, fine_low=centre - FINE_SPAN, fine_high=centre + FINE_SPAN,
+                  high=centre + SWEEP_SPAN, step=SWEEP_STEP, fine_step=FINE_STEP)
     spice.run(spice.deck(title, body, includes, values), "dc_hold", folder)
-    current, data = spice.read_real(folder / "dc_hold.dat", "i-sweep")
-    return current, data["v(outp)"], data["v(outn)"]
+    parts = [spice.read_real(folder / name, "i-sweep")
+             for name in ("dc_hold_low.dat", "dc_hold.dat", "dc_hold_high.dat")]
+    current = np.concatenate([part[0] for part in parts])
+    outp = np.concatenate([part[1]["v(outp)"] for part in parts])
+    outn = np.concatenate([part[1]["v(outn)"] for part in parts])
+    # the segments share their ends
+    _, first = np.unique(np.round(current, 12), return_index=True)
+    return current[first], outp[first], outn[first]
 
 
 def write_levels(path, rows):

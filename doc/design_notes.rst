@@ -636,3 +636,16 @@ resistance, whose impedance has a shoulder near 1 GHz) and 4.4 % (the post-ampli
 with its input network); the model bench prints each beside the block run it came from.
 No second pole was fitted: with the extracted core the model holds within 10 % at every
 corner without one, where it had read 10.02 % at ss_cold with the schematic core.
+
+Model's DC sweep too slow for CI
+--------------------------------
+
+The first CI run with the model fault (commit d139f0b) took 46 minutes against the 30
+that CI aims at. The model's held DC sweep took 9.5 minutes a corner, since every one
+of its 601 points needs ngspice's gmin stepping (about 0.8 s a point at tt; raising
+itl2, lowering rshunt or raising gmin in a scratch bench did not avoid it), and the
+faulty copy's five model runs went two at a time beside the other faults, 21 minutes.
+The sweep now takes 2 uA steps within 100 uA of the centre, where the test codes and
+the 150 uA distortion lie, and 10 uA steps out to 600 uA. The model bench at tt then
+takes 3.0 minutes, and every figure it prints agrees with the 2 uA sweep's to six
+digits.

@@ -18,7 +18,11 @@ vsink sink 0 dc {sink_voltage}
 ihold IN 0 dc {sink_current}
 
 .control
-dc ipd @low@ @high@ @step@
+dc ipd @low@ @fine_low@ @step@
+wrdata dc_hold_low.dat v(outp) v(outn) v(in)
+dc ipd @fine_low@ @fine_high@ @fine_step@
 wrdata dc_hold.dat v(outp) v(outn) v(in)
+dc ipd @fine_high@ @high@ @step@
+wrdata dc_hold_high.dat v(outp) v(outn) v(in)
 .endc
 .end
