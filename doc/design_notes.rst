@@ -611,12 +611,15 @@ OUTP - OUTN) and refers it by the mid-band transimpedance. The first try swept t
 power: the post-amplifier's load noise on 150 fF falls only as 1/f in amplitude. The
 sweep now runs from 10 kHz to 100 GHz, the part above it is added from the power law
 fitted over the top decade, and a slope shallower than f^-0.5 or a tail above 5 % of
-the whole is refused. On the 20 GHz sweep with its tail added (f^-0.99, 1.6 % of the
-power) the full-band noise at tt is 301 nA against 178 nA in the window, which gives
-3.83 uApp and 48.3 dB. Both figures are printed, and the sensitivity and dynamic range
-rows use the full-band one. The photodiode is a noiseless source in every bench, so its
-shot noise is left out of both; the model prints what it would add over the full band
-at 5 uA mean (42 nA at tt). Figures from the model bench at tt.
+the whole is refused. In the CI run of commit 223dd68 the tail falls as f^-0.80 to
+f^-0.84 and holds 0.8 to 1.2 % of the power. The full-band noise is 302 nA at tt
+against 178 nA in the window, and 332 against 199 nA at ff_hot, the worst corner, which
+gives 3.84 uApp and 48.3 dB at tt and 4.19 uApp and 47.6 dB at ff_hot (2.26 and 2.51 uApp
+from the window). Both figures are printed, and the sensitivity and dynamic range rows
+use the full-band one. The photodiode is a noiseless source in every bench, so its shot
+noise is left out of both; the model prints what it would add over the full band at
+5 uA mean (42 nA at tt, 38 to 45 nA over the corners). The first try's figures are from
+the model bench at tt.
 
 Model fits over the chain's band
 --------------------------------
@@ -629,9 +632,10 @@ run rather than report the fault's transimpedance. Every block is now fitted ove
 band, 100 MHz to 2 GHz, where the chain's closed-loop poles and its eye are set. With
 the fault the model then reads 64.2 dBOhm at ff_hot (model_transimpedance, 66) and
 agrees with the faulty chain's bandwidth within 0.18 % (model bench at ff_hot on the
-patched copy). On the block files of the CI run of commit d715c16 the new band moves the
-bandwidth agreement from 0.37 to 1.21 % to 0.30 to 2.02 % over the corners, and the
-fits stray from their block runs by up to 8.4 % (the TIA's pole), 14.1 % (its output
+patched copy, and in the fault check of the CI run of commit 223dd68). In that run the
+bandwidth agreement is 0.30 to 2.02 % over the corners, where the old bands gave 0.37 to
+1.21 % in the CI run of commit d715c16, and the fits stray from their block runs by up
+to 8.4 % (the TIA's pole), 14.1 % (its output
 resistance, whose impedance has a shoulder near 1 GHz) and 4.4 % (the post-amplifier
 with its input network); the model bench prints each beside the block run it came from.
 No second pole was fitted: with the extracted core the model holds within 10 % at every
