@@ -653,3 +653,14 @@ The sweep now takes 2 uA steps within 100 uA of the centre, where the test codes
 the 150 uA distortion lie, and 10 uA steps out to 600 uA. The model bench at tt then
 takes 3.0 minutes, and every figure it prints agrees with the 2 uA sweep's to six
 digits.
+
+Sequencer wrapper deck outside the sign-off
+-------------------------------------------
+
+The deck that runs the sequencer in d_cosim between behavioural comparators was run by
+pytest with plain ``ngspice -b``, outside the sign-off's models and start-up. It holds
+no kit device, but every deck of the project runs through ``signoff sim``. It is now
+the bench seq_cosim with the row seq_cosim_sequence at tt (a passing sequence gives
+RESULT 0101 1010 and PASS, a threshold above every level gives DONE without PASS), and
+its two pytest cases are gone. The case of a missing Icarus image is now the bench's
+own failure: with the image moved away, ``signoff sim`` reported the row unmeasured.

@@ -34,7 +34,7 @@ CORE_BENCHES = {"ac", "tia_loop", "loop", "noise", "thd", "eye", "testmode", "su
 SCHEMATIC_BENCHES = {"strongarm_decide", "strongarm_cin", "strongarm_offset", "test_dac_dc", "test_dac_off",
                      "test_dac_enable", "fingers"}
 SOURCES = {"model": "model, block runs with the extracted core", "logic": "RTL and gates in Icarus",
-           "flow": "OpenROAD flow"}
+           "flow": "OpenROAD flow", "seq_cosim": "RTL in d_cosim, behavioural comparators"}
 NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 

@@ -1,12 +1,12 @@
-* soatia_seq in d_cosim: one passing sequence, then one with VTH above every level
-
-* Run from the project root after building the Icarus image:
-*   iverilog -g2012 -s soatia_seq_cosim -o build/cosim/soatia_seq.vvp rtl/soatia_seq_cosim.sv rtl/soatia_seq.sv
+* Soatia seq_cosim: the sequencer in d_cosim alone, one passing sequence, then one with VTH above every level
+* The comparators are behavioural here, levels linear in the code, so only the wrapper
+* and the sequencer are under test; the whole and test_entry benches run the same
+* wrapper with the transistor comparators. make build writes the Icarus image.
 
 .param vdd=1.8
 
 * sequencer between analog nodes
-.model seq_cosim d_cosim simulation="ivlng" sim_args=["build/cosim/soatia_seq.vvp"] delay=10p
+.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/soatia_seq.vvp"] delay=10p
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 aseq_in [clk_a rst_a start_a test_a cmpp_a cmpn_a] [clk rst_n start test cmpp cmpn] seq_in
@@ -63,9 +63,11 @@ let result_code = (bit0_first gt 0.9) + 2 * (bit1_first gt 0.9) + 4 * (bit2_firs
 let result_code = result_code + 16 * (bit4_first gt 0.9) + 32 * (bit5_first gt 0.9) + 64 * (bit6_first gt 0.9) + 128 * (bit7_first gt 0.9)
 let pass_seen = (pass_first gt 0.9) * (code3_first lt 0.9) * (code0_first lt 0.9)
 let pass_with_high_vth = (pass_second gt 0.9) + (done_second lt 0.9)
+let sequence_ok = pass_seen * (result_code eq 90) * (1 - pass_with_high_vth)
 echo "pass_seen = $&pass_seen"
 echo "result_code = $&result_code"
 echo "pass_with_high_vth = $&pass_with_high_vth"
+echo "sequence_ok = $&sequence_ok"
 .endc
 
 .end
