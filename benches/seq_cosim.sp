@@ -1,20 +1,14 @@
 * Soatia seq_cosim: the sequencer in d_cosim alone, one passing sequence, then one with VTH above every level
 * The comparators are behavioural here, levels linear in the code, so only the wrapper
 * and the sequencer are under test; the whole and test_entry benches run the same
-* wrapper with the transistor comparators. make build writes the Icarus image.
+* wrapper (seq_tester.spice) with the transistor comparators. make build writes the Icarus image.
 
 .param vdd=1.8
 
 * sequencer between analog nodes
-.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/soatia_seq.vvp"] delay=10p
-.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-aseq_in [clk_a rst_a start_a test_a cmpp_a cmpn_a] [clk rst_n start test cmpp cmpn] seq_in
-aseq [clk rst_n start test cmpp cmpn]
-+ [code3 code2 code1 code0 strobe done pass result7 result6 result5 result4 result3 result2 result1 result0]
-+ seq_cosim
-aseq_out [code3 code2 code1 code0 strobe done pass result7 result6 result5 result4 result3 result2 result1 result0]
-+ [d3_a d2_a d1_a d0_a strobe_a done_a pass_a r7_a r6_a r5_a r4_a r3_a r2_a r1_a r0_a] seq_out
+.include seq_tester.spice
+xseq clk_a rst_a start_a test_a cmpp_a cmpn_a d3_a d2_a d1_a d0_a strobe_a done_a pass_a
++ r7_a r6_a r5_a r4_a r3_a r2_a r1_a r0_a seq_tester
 
 * tester
 vclk clk_a 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
@@ -24,16 +18,18 @@ vstart start_a 0 PWL(0 0 75n 0 75.1n {vdd} 95n {vdd} 95.1n 0 815n 0 815.1n {vdd}
 vvth vth 0 PWL(0 1.1 750n 1.1 750.1n 1.5)
 
 * comparators: DC levels linear in the code, latched on STROBE
+.model cmp_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model cmp_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 .model latch d_dff clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=10p fall_delay=10p
 boutp outp 0 V = 1.1 + 0.014 * ((8 * v(d3_a) + 4 * v(d2_a) + 2 * v(d1_a) + v(d0_a)) / {vdd} - 7.5)
 boutn outn 0 V = 1.1 - 0.014 * ((8 * v(d3_a) + 4 * v(d2_a) + 2 * v(d1_a) + v(d0_a)) / {vdd} - 7.5)
 bdecp above_p 0 V = {vdd/2} + 100 * (v(outp) - v(vth))
 bdecn above_n 0 V = {vdd/2} + 100 * (v(outn) - v(vth))
 vlow low_a 0 0
-acomparator [above_p above_n strobe_a low_a] [decide_p decide_n latch_clock low] seq_in
+acomparator [above_p above_n strobe_a low_a] [decide_p decide_n latch_clock low] cmp_in
 alatchp decide_p latch_clock low low cmpp_latch cmpp_latch_b latch
 alatchn decide_n latch_clock low low cmpn_latch cmpn_latch_b latch
-alatch_out [cmpp_latch cmpn_latch] [cmpp_a cmpn_a] seq_out
+alatch_out [cmpp_latch cmpn_latch] [cmpp_a cmpn_a] cmp_out
 
 .control
 set num_threads=1

@@ -22,7 +22,8 @@ vtest test_a 0 PWL(0 0 20u 0 20.0001u {vdd})
 vstart start_a 0 PWL(0 0 22u 0 22.0001u {vdd} 22.04u {vdd} 22.0401u 0)
 
 * sequencer
-xseq clk_a rst_a start_a test_a cmpp_a cmpn_a d3_a d2_a d1_a d0_a strobe_a done pass seq_tester
+xseq clk_a rst_a start_a test_a cmpp_a cmpn_a d3_a d2_a d1_a d0_a strobe_a done pass
++ res7 res6 res5 res4 res3 res2 res1 res0 seq_tester
 
 .control
 save v(outp) v(outn) v(pass) v(done) v(vdd)

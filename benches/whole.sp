@@ -24,7 +24,8 @@ vtest test_a 0 PWL(0 0 445n 0 445.1n {vdd})
 vstart start_a 0 PWL(0 0 2.445u 0 2.4451u {vdd} 2.485u {vdd} 2.4851u 0)
 
 * sequencer
-xseq clk_a rst_a start_a test_a cmpp_a cmpn_a d3_a d2_a d1_a d0_a strobe_a done pass seq_tester
+xseq clk_a rst_a start_a test_a cmpp_a cmpn_a d3_a d2_a d1_a d0_a strobe_a done pass
++ res7 res6 res5 res4 res3 res2 res1 res0 seq_tester
 
 .control
 save v(outp) v(outn) v(pass) v(done) v(d0_a) v(d1_a) v(d2_a) v(d3_a) v(cmpp_a) v(cmpn_a) v(strobe_a)

@@ -7,7 +7,6 @@ The drawn core's picture comes from doc/layout_plot.py.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -19,6 +18,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import eyemeas  # noqa: E402
+from results import ResultsError, log_figures  # noqa: E402  (doc/ is this script's own folder)
 
 RATE = 622.08e6
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -74,26 +74,15 @@ def noise_density(run, corners, out):
     figure.savefig(out)
 
 
-def measured(log, names):
-    """Values of ngspice's `name = value` measure lines in a run log; a missing one fails."""
-    found = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SystemExit(f"{log}: no {', '.join(missing)}")
-    return found
-
-
 def test_transfer(run, corners, out):
     """OUTP and OUTN at the four test codes, from the testmode bench's held levels."""
     figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100)
     current = [(code - 7.5) * DAC_LSB_UA for code in TEST_CODES]
     for corner in corners:
-        names = [f"{kind}{code}" for kind in ("p", "y") for code in TEST_CODES]
-        values = measured(run / "testmode" / corner / "run.log", names)
+        values = log_figures(run / "testmode" / corner)
+        missing = [f"{kind}{code}" for kind in ("p", "y") for code in TEST_CODES if f"{kind}{code}" not in values]
+        if missing:
+            raise ResultsError(f"testmode at {corner}: no {', '.join(missing)}")
         outp = [values[f"p{code}"] for code in TEST_CODES]
         outn = [values[f"p{code}"] - values[f"y{code}"] for code in TEST_CODES]
         line, = axes[0].plot(current, outp, "o-", label=corner)
@@ -124,4 +113,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (ResultsError, eyemeas.MeasureError, OSError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        sys.exit(1)

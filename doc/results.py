@@ -35,7 +35,8 @@ SCHEMATIC_BENCHES = {"strongarm_decide", "strongarm_cin", "strongarm_offset", "t
                      "test_dac_enable", "fingers"}
 SOURCES = {"model": "model, block runs with the extracted core", "logic": "RTL and gates in Icarus",
            "flow": "OpenROAD flow", "seq_cosim": "RTL in d_cosim, behavioural comparators"}
-NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# a measure line goes on after its value ("from=", "at="), so only a space or the end may follow it
+NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
 class ResultsError(Exception):
@@ -136,12 +137,11 @@ def characteristics(run):
     return table
 
 
-def bench_figures(run, bench, where):
-    """Every `name = number` line in a bench run's logs."""
-    folder = run / "soatia" / "spec" / bench / where
+def log_figures(folder):
+    """Every `name = number` line in a bench run's logs, ngspice's measure lines among them."""
     found = {}
     for name in ("run.log", "post.log", "command.log"):
-        path = folder / name
+        path = Path(folder) / name
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():
                 match = NUMBER.match(line)
@@ -150,6 +150,10 @@ def bench_figures(run, bench, where):
     if not found:
         raise ResultsError(f"{folder}: no figures")
     return found
+
+
+def bench_figures(run, bench, where):
+    return log_figures(run / "soatia" / "spec" / bench / where)
 
 
 def need(figures, name, where):

@@ -34,16 +34,9 @@ COMMON_MODE_V = sum(LEVELS["null"]) / 2
 
 
 def _level(code, side):
-    """The table's level at a code; between the table's codes the DAC is linear, so interpolate."""
-    codes = SEQUENCE_CODES
-    if code in codes:
-        return LEVELS[str(code)][side]
-    low = max((c for c in codes if c < code), default=codes[0])
-    high = min((c for c in codes if c > code), default=codes[-1])
-    if low == high:
-        return LEVELS[str(low)][side]
-    fraction = (code - low) / (high - low)
-    return LEVELS[str(low)][side] + fraction * (LEVELS[str(high)][side] - LEVELS[str(low)][side])
+    """The table's level at a code; the sequencer strobes at the four codes alone."""
+    assert code in SEQUENCE_CODES, f"a decision at code {code}, which the sequence never strobes"
+    return LEVELS[str(code)][side]
 
 
 def nominal_outp(code):
