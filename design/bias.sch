@@ -1342,3 +1342,7 @@ C {devices/lab_pin.sym} 120 3050 0 0 {name=l5201 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 80 3080 0 1 {name=l5202 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 120 3110 0 0 {name=l5203 sig_type=std_logic lab=ndc}
 C {devices/lab_pin.sym} 120 3080 0 0 {name=l5204 sig_type=std_logic lab=VSS}
+T {VCAS filter, 1.8 pF with RC and MNC near 3 MHz, so the cascode gate adds no noise in band} 300 3005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 3080 0 0 {name=CVCAS model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 3050 0 0 {name=l5301 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 360 3110 0 0 {name=l5302 sig_type=std_logic lab=VSS}

@@ -12,7 +12,7 @@ C {devices/ipin.sym} -200 -140 0 0 {name=p_REF lab=REF}
 C {devices/opin.sym} -200 -120 0 0 {name=p_OUTP lab=OUTP}
 C {devices/opin.sym} -200 -100 0 0 {name=p_OUTN lab=OUTN}
 C {devices/ipin.sym} -200 -80 0 0 {name=p_VTAIL lab=VTAIL}
-T {20 kohm, with CREF a 4 MHz pole on the replica} 40 -75 0 0 0.2 0.2 {}
+T {20 kohm, with CREF a 1 MHz pole that keeps R_REF and the replica quiet in band} 40 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 0 0 0 {name=RREF
 W=0.35
 L=18
@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l2 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 T {1.8 pF} 300 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=CREF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=CREF model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l4 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
 T {wide low-Vt pair, small Vgs leaves the tails headroom} 560 -75 0 0 0.2 0.2 {}

@@ -257,3 +257,103 @@ T {VBP filter, 2 pF to VDD, 0.4 MHz} 820 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 880 0 0 {name=CB model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 850 0 0 {name=l63 sig_type=std_logic lab=vbpf}
 C {devices/lab_pin.sym} 880 910 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {lift, 5 x 1.5 kohm to VSS, carries I0 off the sink, laid out beside R_f} 40 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1100 0 0 {name=RLIFT1
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 1070 0 0 {name=l100 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 100 1130 0 0 {name=l101 sig_type=std_logic lab=nlift1}
+C {devices/lab_pin.sym} 80 1100 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {lift segment} 300 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 360 1100 0 0 {name=RLIFT2
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 360 1070 0 0 {name=l103 sig_type=std_logic lab=nlift1}
+C {devices/lab_pin.sym} 360 1130 0 0 {name=l104 sig_type=std_logic lab=nlift2}
+C {devices/lab_pin.sym} 340 1100 0 1 {name=l105 sig_type=std_logic lab=VSS}
+T {lift segment} 560 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 1100 0 0 {name=RLIFT3
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l106 sig_type=std_logic lab=nlift2}
+C {devices/lab_pin.sym} 620 1130 0 0 {name=l107 sig_type=std_logic lab=nlift3}
+C {devices/lab_pin.sym} 600 1100 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {lift segment} 820 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 880 1100 0 0 {name=RLIFT4
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 880 1070 0 0 {name=l109 sig_type=std_logic lab=nlift3}
+C {devices/lab_pin.sym} 880 1130 0 0 {name=l110 sig_type=std_logic lab=nlift4}
+C {devices/lab_pin.sym} 860 1100 0 1 {name=l111 sig_type=std_logic lab=VSS}
+T {lift segment} 1080 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 1100 0 0 {name=RLIFT5
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1140 1070 0 0 {name=l112 sig_type=std_logic lab=nlift4}
+C {devices/lab_pin.sym} 1140 1130 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1100 0 1 {name=l114 sig_type=std_logic lab=VSS}
+T {replica lift, matched to the main one} 40 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1320 0 0 {name=RLIFTR1
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 1290 0 0 {name=l115 sig_type=std_logic lab=RIN}
+C {devices/lab_pin.sym} 100 1350 0 0 {name=l116 sig_type=std_logic lab=nliftr1}
+C {devices/lab_pin.sym} 80 1320 0 1 {name=l117 sig_type=std_logic lab=VSS}
+T {lift segment} 300 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 360 1320 0 0 {name=RLIFTR2
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 360 1290 0 0 {name=l118 sig_type=std_logic lab=nliftr1}
+C {devices/lab_pin.sym} 360 1350 0 0 {name=l119 sig_type=std_logic lab=nliftr2}
+C {devices/lab_pin.sym} 340 1320 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {lift segment} 560 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 1320 0 0 {name=RLIFTR3
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 1290 0 0 {name=l121 sig_type=std_logic lab=nliftr2}
+C {devices/lab_pin.sym} 620 1350 0 0 {name=l122 sig_type=std_logic lab=nliftr3}
+C {devices/lab_pin.sym} 600 1320 0 1 {name=l123 sig_type=std_logic lab=VSS}
+T {lift segment} 820 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 880 1320 0 0 {name=RLIFTR4
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 880 1290 0 0 {name=l124 sig_type=std_logic lab=nliftr3}
+C {devices/lab_pin.sym} 880 1350 0 0 {name=l125 sig_type=std_logic lab=nliftr4}
+C {devices/lab_pin.sym} 860 1320 0 1 {name=l126 sig_type=std_logic lab=VSS}
+T {lift segment} 1080 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 1320 0 0 {name=RLIFTR5
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1140 1290 0 0 {name=l127 sig_type=std_logic lab=nliftr4}
+C {devices/lab_pin.sym} 1140 1350 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1320 0 1 {name=l129 sig_type=std_logic lab=VSS}
