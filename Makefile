@@ -7,7 +7,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := tia_core postamp offset_loop bias test_dac strongarm
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 PRBS := $(PYTHON) benches/prbs.py --order 7 --rate 622.08e6 --edge 100e-12 --low 0 --lead 5e-9
-STIMULI := build/stim/prbs7_10u.spice build/stim/prbs7_1m.spice build/stim/whole_light.spice
+STIMULI := build/stim/prbs7_10u.spice build/stim/prbs7_1m.spice build/stim/whole_light.spice \
+	build/stim/lightstep_up.spice build/stim/lightstep_down.spice
 
 .PHONY: build netlists layout cosim stimuli sim levels logic flow test signoff clean
 
@@ -46,6 +47,16 @@ build/stim/prbs7_1m.spice: benches/prbs.py
 
 build/stim/whole_light.spice: benches/prbs.py
 	$(PRBS) --patterns 2 --high 10e-6 --mean-after 20e-9 --name whole_light --out $@
+
+# 10 uA pp about the mean light, two patterns ending 10 us after each step of the
+# light-step bench (steps at 1 and 12 us); the bench's DC source carries the mean
+LIGHTSTEP := $(PYTHON) benches/prbs.py --order 7 --rate 622.08e6 --edge 100e-12 --low=-5e-6 --high 5e-6 --patterns 2 --mean-after 0
+
+build/stim/lightstep_up.spice: benches/prbs.py
+	$(LIGHTSTEP) --lead 10.591692e-6 --name lightstep_up --out $@
+
+build/stim/lightstep_down.spice: benches/prbs.py
+	$(LIGHTSTEP) --lead 21.591692e-6 --name lightstep_down --out $@
 
 # whole circuit at typical
 sim: build
