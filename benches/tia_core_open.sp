@@ -1,5 +1,5 @@
 * Soatia tia_core_open: main TIA transimpedance at 1 MHz and output level, core alone
-.param vdd=1.8 i0=120u
+.param vdd=1.8 i_s=10u light=0
 
 vdd VDD 0 {vdd}
 xdut VDD 0 IN OUT OUT RIN ROUT ROUT vcas vbp tia_core
@@ -13,10 +13,13 @@ xmcas ncas ncas 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=1
 ibp vbp 0 50u
 xmbp vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
-* offset-loop sinks at rest, photodiode and its capacitance
-isink IN 0 {i0}
-isinkr RIN 0 {i0}
-ipd 0 IN dc 0 ac 1
+* offset-loop sinks at rest: the lift carries I0, so each sink holds the standing
+* current I_s, plus the mean light at IN
+isink IN 0 {i_s + light}
+isinkr RIN 0 {i_s}
+
+* photodiode and its capacitance
+ipd 0 IN dc {light} ac 1
 cpd IN VDD 250f
 
 .control

@@ -530,6 +530,13 @@ From the bottom up the core holds:
   middle, so main and replica share one centroid. The series junctions are joined at
   the bottom ends, and IN and RIN are taken up to a short channel. FB and RFB are
   labelled on their pads.
+- The lift to VSS right of R_f, in a second generator row of the same unit (1.41 um by
+  5.3 um) at the same height, so R_f and the lift see the same gradient and R_f/R_lift
+  tracks. The row holds 13 segments in the order D A B B A B D A A B A B D, where
+  RLIFT1 to RLIFT5 are the A segments from the left and RLIFTR1 to RLIFTR5 the B
+  segments. Five and five segments cannot share a centroid in a row of ten, so a dummy
+  takes the middle slot. The A segments then sit at -5, -2, 1, 2 and 4 pitches from it
+  and the B segments at -4, -3, -1, 3 and 5, both centred on the middle.
 - M1 and M2 in one substrate tap ring, each as four instances in the order A B B A. M1
   is split into 2 x 10 fingers of 5 um for main and replica alike, M2 into 2 x 9.
   LVS merges the parallel instances, so the schematic keeps one device each.
@@ -538,11 +545,23 @@ From the bottom up the core holds:
 - R_L on top in the same D A B B A D order as R_f, with VDD, OUT and ROUT taken down to
   a channel above the PMOS ring.
 
+Each lift chain turns at every segment, so its junctions alternate between the bottom
+and the top of the row. Every pad of the lift goes on a metal1 stub to a metal2 track
+of its own net. The junctions (nlift1 to nlift4, nliftr1 to nliftr4) run only between
+their two pads, and the chain ends run to the bus. The top ends of RLIFT1 and RLIFTR1
+join the IN and RIN tracks of R_f's channel, which are simply drawn on to the right, so
+the lift needs no channel of its own above the row. Below the row a channel of three
+tracks carries VSS (RLIFT5, RLIFTR5 and the three dummies) and the bottom junctions.
+The procedure (``res_chain``) joins a track of the row beside only where both rows have
+one length. When R_f is drawn shorter, as in the planted R_f fault, the lift's ends get
+tracks of their own above R_f's, and LVS still matches.
+
 Each ring is drawn by the kit's own guard-ring procedure, with metal1 on its left and
 right sides, and is tied to VSS or VDD where that net's source track crosses it. The
 dummies are shorted end to end on metal1 and tied to the ring beside them, so LVS drops
-them. Source, drain and gate nets run on metal2 tracks across each row and end on
-vertical metal3 risers, one for each net shared between blocks, in a bus left of the
+them. The lift's dummies also reach its VSS track, which gives that row's ring a metal
+path to VSS. Source, drain and gate nets run on metal2 tracks across each row and end
+on vertical metal3 risers, one for each net shared between blocks, in a bus left of the
 stack. Gate contacts alternate top and bottom at L = 0.15 and 0.25 um, so every
 instance has a metal1 gate strap on both sides. Left of the bus stand the VBP filter
 (RB1 to RB4, one column of 50 um segments joined end to end) and the two MIM
@@ -552,31 +571,41 @@ uses. Every port is labelled in the top cell, on its riser or its pad.
 
 LVS cannot see the centroid order, since segments in a different order give the same
 netlist. That order is shown instead by ``doc/tia_core_layout.png``
-(``doc/layout_plot.py``, run by hand), and the script places every row from one of two
-ordered lists (``mos_order`` and ``res_order``), so the picture and the script agree.
+(``doc/layout_plot.py``, run by hand), and the script places every row from one of
+three ordered lists (``mos_order``, ``res_order`` and ``lift_order``), so the picture and
+the script agree.
 
-The figures below are from ``signoff run signoff/tia_core.toml`` (DRC in KLayout and
-Magic clean, LVS matched, the fault caught), which takes about 9 s, and from
-``signoff sim`` on the two receiver benches named.
+The area, the wiring capacitances and zt_main below are from ``signoff run
+signoff/tia_core.toml`` (DRC in KLayout and Magic clean, LVS matched with 30 devices,
+the fault caught), which takes 10 to 15 s. The receiver rows are from ``signoff sim
+signoff/soatia.toml BENCH --corner CORNER`` on the bench and corner named, once with the
+extracted core and once with ``--schematic``.
 
 =======================================  ============================================================
 Figure                                   Value
 =======================================  ============================================================
-Area (tia_core.area_um2)                 5744 um2 (94.7 um x 60.8 um)
-Wiring capacitance (tia_core.wiring_fF)  424 fF
-Wiring capacitance on IN and RIN         27 fF and 40 fF
+Area (tia_core.area_um2)                 6102 um2 (96.5 um x 63.3 um)
+Wiring capacitance (tia_core.wiring_fF)  449 fF
+Wiring capacitance on IN and RIN         29 fF and 43 fF
 Wiring capacitance on OUT and ROUT       58 fF and 58 fF
-Main transimpedance at 1 MHz (zt_main)   2.28 kohm at ff_cold to 3.07 kohm at ss_hot, 2.69 kohm at tt
-Receiver ac at tt, extracted core        71.68 dBOhm, 992 MHz, 0.73 dB peaking
-Receiver ac at tt, schematic core        71.66 dBOhm, 988 MHz, 0.72 dB peaking
-Main loop phase margin at ff_cold        73.7 deg extracted, 77.1 deg on the schematic
-Replica loop phase margin at ff_cold     83.7 deg extracted, 87.9 deg on the schematic
+Main transimpedance at 1 MHz (zt_main)   2.20 kohm at ff_cold to 2.96 kohm at ss_hot, 2.59 kohm at tt
+Receiver ac at tt, extracted core        71.48 dBOhm, 1190 MHz, 0.36 dB peaking
+Receiver ac at tt, schematic core        71.46 dBOhm, 1232 MHz, 0.35 dB peaking
+Input noise at tt (noise bench)          100.9 nA extracted, 100.8 nA on the schematic
+Main loop phase margin at ff_cold        68.4 deg extracted, 71.5 deg on the schematic
+Replica loop phase margin at ff_cold     79.7 deg extracted, 84.5 deg on the schematic
 =======================================  ============================================================
+
+Before the lift was drawn the core measured 5744 um2, 424 fF of wiring and 27 and 40 fF
+on IN and RIN (the same extraction, ``--only pex``, on the script without the lift). The
+lift adds 1.6 fF between IN and RIN, where their tracks now run on
+to the lift, and about 1 fF from each to VSS.
 
 The core bench (``benches/tia_core_open.sp``) feeds VCAS and VBP as the bias block
 does, from 20 uA through 28 kohm above one cascode finger and from 50 uA into one PMOS
-finger, with the offset loop's sinks as 120 uA sources. Its row holds the main
-transimpedance between 2.0 and 3.5 kohm at every corner.
+finger. The lift now carries I0, so the offset loop's sinks are 10 uA sources, the
+standing current I_s, plus the bench's mean light at IN, which is zero. Its row holds
+the main transimpedance between 2.0 and 3.5 kohm at every corner.
 
 soatia_afe no longer adds estimated wire loads for tia_core, whose nets now come from
 the extraction.
@@ -595,8 +624,9 @@ the riser's far edge. After these fixes DRC was clean and LVS matched on the fir
 extraction.
 
 The planted layout fault (``tests/faults/res_stub_far_pad.patch``) starts each
-channel stub at the far pad of its segment, which bypasses RF2 and RFR2 in R_f and
-RL1, RL2 and RLR2 in R_L. LVS catches it by the short from OUT to VDD that follows.
+channel stub of R_f and R_L at the far pad of its segment, which bypasses RF2 and RFR2
+in R_f and RL1, RL2 and RLR2 in R_L. LVS catches it by the short from OUT to VDD that
+follows. The lift's stubs are drawn by ``res_chain`` and are left as they are.
 
 Sensitivity from the noise window
 ---------------------------------

@@ -29,10 +29,17 @@ set rb_l      50
 set rb_count  4
 set cb_side   32
 set cd_side   11.2
+set lift_w    1.41
+set lift_l    5.3
 
 # Matching order, A = main, B = replica, D = dummy
 set mos_order {A B B A}
 set res_order {D A B B A D}
+
+# Five main and five replica lift segments cannot share a centroid in a row of
+# ten, so a dummy takes the middle slot (A at -5 -2 1 2 4 and B at -4 -3 -1 3 5
+# pitches from it)
+set lift_order {D A B B A B D A A B A B D}
 
 # Pitches and clearances (um)
 set track_w     0.5
@@ -319,6 +326,128 @@ proc res_array {prefix device w l near far side x0 y0 labels} {
     return [list $x0 $y0 [expr {$xc + $bx1}] $top]
 }
 
+# A row of series chains beside a res_array row of the same unit. chains maps
+# A and B to the nets along each chain, and every segment turns the chain, so
+# its junctions alternate between the bottom and the top. Each pad reaches a
+# metal2 track on its side. Chain ends and the dummies' tie run to the bus, and
+# junctions only between their own pads. Tracks of the row beside that lie in
+# this row's top channel (below shared_top) are joined by their own net and
+# stepped around by the others.
+proc res_chain {prefix device w l chains tie x0 y0 shared_top} {
+    global lift_order tracks track_w track_space
+    set count [llength $lift_order]
+    set cell [generate $device w $w l $l nx $count guard 1 viagl 100 viagr 100]
+    set single [generate $device w $w l $l nx 1 guard 1]
+    lassign [cell_bbox $cell] bx0 by0 bx1 by1
+    lassign [cell_bbox $single] sx0 - sx1 -
+    set pitch [expr {($bx1 - $bx0 - ($sx1 - $sx0)) / ($count - 1)}]
+    set half_pad [expr {min($w, 1.0) / 2.0}]
+    set track_pitch [expr {$track_w + $track_space}]
+
+    set xc [expr {$x0 - $bx0}]
+    set yc [expr {$y0 - $by0}]
+    place $cell ${prefix}_0 $xc $yc
+
+    set outer [list $tie]
+    foreach nets [dict values $chains] {
+        lappend outer [lindex $nets 0] [lindex $nets end]
+    }
+
+    # pads of each net, top and bottom
+    set pads(1) {}
+    set pads(-1) {}
+    foreach role [dict keys $chains] {set next($role) 0}
+    for {set k 0} {$k < $count} {incr k} {
+        set px [expr {$xc + ($k - ($count - 1) / 2.0) * $pitch}]
+        set seg_x($k) $px
+        set role [lindex $lift_order $k]
+        if {$role eq "D"} {
+            rect metal1 [expr {$px - $half_pad}] [expr {$yc - $l / 2.0 - 1.8}] \
+                        [expr {$px + $half_pad}] [expr {$yc + $l / 2.0 + 1.8}]
+            if {$k == 0} {
+                rect metal1 [expr {$xc + $bx0 + 0.2}] [expr {$yc - 0.3}] $px [expr {$yc + 0.3}]
+            } elseif {$k == $count - 1} {
+                rect metal1 $px [expr {$yc - 0.3}] [expr {$xc + $bx1 - 0.2}] [expr {$yc + 0.3}]
+            }
+            dict lappend pads(-1) $tie $k
+            continue
+        }
+        set nets [dict get $chains $role]
+        set i $next($role)
+        incr next($role)
+        set upper [lindex $nets $i]
+        set lower [lindex $nets [expr {$i + 1}]]
+        if {$i % 2} {lassign [list $lower $upper] upper lower}
+        dict lappend pads(1) $upper $k
+        dict lappend pads(-1) $lower $k
+    }
+
+    set bottom 0
+    set top 0
+    foreach side {1 -1} {
+        set edge [expr {$side > 0 ? $yc + $by1 : $yc + $by0}]
+        set pad_y [expr {$yc + $side * ($l / 2.0 + 1.0)}]
+
+        # slots held by the row beside, as {net right end}
+        set taken {}
+        if {$side > 0} {
+            foreach entry $tracks {
+                lassign $entry net ylo yhi xend
+                if {$ylo < $edge || $yhi > $shared_top} continue
+                set slot [expr {round(($ylo - $edge - 0.4) / $track_pitch)}]
+                while {[llength $taken] <= $slot} {lappend taken {"" -1e9}}
+                lset taken $slot [list $net $xend]
+            }
+        }
+
+        # chain ends first, on the nearest free slots, then junctions from the left
+        set nets [dict keys $pads($side)]
+        set ends {}
+        set junctions {}
+        foreach net $nets {
+            if {[lsearch -exact $outer $net] >= 0} {lappend ends $net} else {lappend junctions $net}
+        }
+        foreach net [concat $ends $junctions] {
+            set members [dict get $pads($side) $net]
+            set left [expr {$seg_x([lindex $members 0]) - 0.25}]
+            set right [expr {$seg_x([lindex $members end]) + 0.25}]
+            set is_end [expr {[lsearch -exact $ends $net] >= 0}]
+            set slot -1
+            for {set j 0} {$j < [llength $taken]} {incr j} {
+                lassign [lindex $taken $j] held held_end
+                if {$is_end ? $held eq $net : $held_end + $track_space < $left} {
+                    set slot $j
+                    break
+                }
+            }
+            if {$slot < 0} {
+                set slot [llength $taken]
+                lappend taken {"" -1e9}
+            }
+            lset taken $slot [list $net $right]
+
+            set ty [expr {$edge + $side * (0.4 + $slot * $track_pitch)}]
+            set tlo [expr {min($ty, $ty + $side * $track_w)}]
+            set thi [expr {max($ty, $ty + $side * $track_w)}]
+            foreach k $members {
+                set sx $seg_x($k)
+                rect metal1 [expr {$sx - 0.25}] $pad_y [expr {$sx + 0.25}] [expr {$side < 0 ? $tlo : $thi}]
+                via1 $sx [expr {($tlo + $thi) / 2.0}]
+            }
+            if {$is_end} {
+                track $net $tlo $thi $right
+            } else {
+                rect metal2 $left $tlo $right $thi
+            }
+        }
+        set reach [expr {$edge + $side * ([llength $taken] * $track_pitch + 0.6)}]
+        if {$side > 0} {set top $reach} else {set bottom $reach}
+    }
+
+    grow_extent $x0 $bottom [expr {$xc + $bx1}] $top
+    return [list $x0 $bottom [expr {$xc + $bx1}] $top]
+}
+
 # Layout
 
 load tia_core
@@ -328,8 +457,14 @@ box 0 0 0 0
 set rf_box [res_array rf [res_device $rf_w] $rf_w $rf_l \
     {"" FB RFB RIN IN ""} {"" nf nfr nfr nf ""} 1 0 0 {FB FB RFB RFB}]
 
+# Lift to VSS right of R_f. With the lift and R_f at one length, the lift's
+# tops join the IN and RIN tracks in R_f's channel.
+set lift_box [res_chain lift [res_device $lift_w] $lift_w $lift_l \
+    {A {IN nlift1 nlift2 nlift3 nlift4 VSS} B {RIN nliftr1 nliftr2 nliftr3 nliftr4 VSS}} \
+    VSS [expr {[lindex $rf_box 2] + $block_gap}] 0 [lindex $rf_box 3]]
+
 # NMOS rows in one substrate ring: M1 below, cascode M2 above
-set nmos_y [expr {[lindex $rf_box 3] + $block_gap + $ring_clear}]
+set nmos_y [expr {max([lindex $rf_box 3], [lindex $lift_box 3]) + $block_gap + $ring_clear}]
 set m1_box [mos_row m1 $m1_model $m1_w $m1_l $m1_nf \
     {A IN B RIN} {A VSS B VSS} {A n1 B n1r} $ring_clear $nmos_y]
 set m2_box [mos_row m2 $m2_model $m2_w $m2_l $m2_nf \
