@@ -105,11 +105,15 @@ def sink_devices(instances, drain):
 
 
 def group_noise(parts, prefix, names):
-    wanted = {f"{prefix}.{name}" for name in names}
-    power = [value for key, value in parts.items() if any(key.endswith(w) for w in wanted)]
-    if len(power) < len(names):
-        raise NoiseError(f"only {len(power)} of {len(names)} devices under {prefix} have noise entries")
-    return math.sqrt(sum(power))
+    """Root sum of squares over the named instances, their kit wrappers' inner devices included."""
+    total = 0.0
+    for name in names:
+        instance = f"{prefix}.{name}"
+        power = [value for key, value in parts.items() if key == instance or key.startswith(instance + ".")]
+        if not power:
+            raise NoiseError(f"{instance} has no noise entries")
+        total += sum(power)
+    return math.sqrt(total)
 
 
 def run(folder, core, loop):

@@ -30,6 +30,17 @@ def test_split_sums_power_of_each_group(tmp_path):
     assert figures["lift_replica_na"] == pytest.approx(2**0.5, rel=1e-5)
 
 
+def test_extracted_resistor_wrappers_are_counted(tmp_path):
+    copy_case(tmp_path)
+    listing = tmp_path / "noise_devices.txt"
+    # an extracted core wraps each resistor in a subcircuit of its own, one level deeper
+    listing.write_text(listing.read_text().replace("xtia.x3.rbody", "xtia.x3.x0.rbody")
+                       .replace("xtia.x3.rhead", "xtia.x3.x0.rhead"))
+    run, figures = post("noise_post.py", ARGUMENTS, tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures["lift_na"] == pytest.approx(25.0, rel=1e-5)
+
+
 def test_lift_found_whichever_end_is_listed_first(tmp_path):
     copy_case(tmp_path)
     cells = tmp_path / "cells.spice"
@@ -73,7 +84,7 @@ def test_device_without_entry_fails(tmp_path):
     listing.write_text("\n".join(lines) + "\n")
     run, _ = post("noise_post.py", ARGUMENTS, tmp_path)
     assert run.returncode != 0
-    assert "have noise entries" in run.stderr
+    assert "xms2 has no noise entries" in run.stderr
 
 
 def test_without_run_folder_fails():
