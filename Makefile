@@ -8,8 +8,10 @@ BLOCKS := tia_core postamp offset_loop bias test_dac strongarm
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 PRBS := $(PYTHON) benches/prbs.py --order 7 --rate 622.08e6 --edge 100e-12 --low 0 --lead 5e-9
 STIMULI := build/stim/prbs7_10u.spice build/stim/prbs7_1m.spice build/stim/whole_light.spice
+SETTLED := build/stim/prbs7_light.spice
+RUNS := build/stim/run72_300u.spice build/stim/run72_1m.spice build/stim/prbs15_300u.spice build/stim/prbs15_1m.spice
 
-.PHONY: build netlists layout cosim stimuli sim levels logic flow test signoff clean
+.PHONY: build netlists layout cosim stimuli sim levels runs logic flow test signoff clean
 
 build: netlists layout cosim stimuli
 
@@ -36,7 +38,7 @@ build/cosim/soatia_seq.vvp: rtl/soatia_seq.sv rtl/soatia_seq_cosim.sv
 	@mkdir -p build/cosim
 	$(IVERILOG) -g2012 -s soatia_seq_cosim -o $@ rtl/soatia_seq_cosim.sv rtl/soatia_seq.sv
 
-stimuli: $(STIMULI)
+stimuli: $(STIMULI) $(SETTLED) $(RUNS)
 
 build/stim/prbs7_10u.spice: benches/prbs.py
 	$(PRBS) --patterns 3 --high 10e-6 --name prbs7_10u --out $@
@@ -46,6 +48,21 @@ build/stim/prbs7_1m.spice: benches/prbs.py
 
 build/stim/whole_light.spice: benches/prbs.py
 	$(PRBS) --patterns 2 --high 10e-6 --mean-after 20e-9 --name whole_light --out $@
+
+# 1 mA PRBS times the deck's parameter light, so a deck can step it down after a reset
+build/stim/prbs7_light.spice: benches/prbs.py
+	$(PRBS) --patterns 3 --high 1e-3 --scale light --name prbs7_light --out $@
+
+# one PRBS7 pattern, 72 ones, then another pattern
+build/stim/run72_%.spice: benches/prbs.py
+	$(PRBS) --patterns 1 --segment 0 254 --run 127 72 1 --high $(LIGHT_$*) --name run72_$* --out $@
+
+# 2^15-1 PRBS from 127 bits before its 15 ones to 127 bits after its 14 zeros
+build/stim/prbs15_%.spice: benches/prbs.py
+	$(PRBS) --order 15 --patterns 1 --segment -142 283 --high $(LIGHT_$*) --name prbs15_$* --out $@
+
+LIGHT_300u := 300e-6
+LIGHT_1m := 1e-3
 
 # whole circuit at typical
 sim: build
@@ -59,6 +76,14 @@ levels: build
 	-signoff sim signoff/soatia.toml model --corner tt --out build/levels
 	@test -s build/levels/spec/model/tt/levels.csv || { echo "the model wrote no levels"; exit 1; }
 	cp build/levels/spec/model/tt/levels.csv tests/cases/model_levels_tt.csv
+
+# the eye after long runs of identical bits, at typical and at the slow, hot corner;
+# too long for CI, so the design notes keep the figures
+runs: build
+	rm -rf build/runs
+	status=0; for bench in eye_run72 eye_prbs15; do for corner in tt ss_hot; do \
+	  signoff sim signoff/soatia.toml $$bench --corner $$corner --samples 0 --out build/runs/$$bench-$$corner || status=1; \
+	done; done; exit $$status
 
 # sequencer bench and flow by hand
 logic:

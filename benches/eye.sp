@@ -3,6 +3,7 @@
 .include ../build/stim/prbs7_10u.spice
 .include ../build/stim/prbs7_1m.spice
 .param vdd=1.8
+.options klu
 
 vdd VDD 0 {vdd}
 
@@ -20,7 +21,7 @@ cpd_high in_high VDD 250f
 save v(outp_low) v(outn_low) v(outp_high) v(outn_high) v(in_high)
 save v(xrx_high.xafe.xfront.xpostamp.sa) v(xrx_high.xafe.xfront.xpostamp.sb)
 save v(xrx_high.xafe.xfront.xloop.boost_on) v(xrx_low.xafe.xfront.xloop.dark_on_b)
-tran 10p 620n 0 25p
+tran 25p 620n 0 50p
 meas tran tail_a_min_v min v(xrx_high.xafe.xfront.xpostamp.sa) from=100n to=620n
 meas tran tail_b_min_v min v(xrx_high.xafe.xfront.xpostamp.sb) from=100n to=620n
 meas tran in_1ma_min_v min v(in_high) from=100n to=620n

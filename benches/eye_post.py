@@ -6,12 +6,21 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from eyemeas import MeasureError, figure, measure, read_bits, read_wrdata  # noqa: E402
+from eyemeas import MeasureError, differential_mean, figure, measure, read_bits, read_wrdata  # noqa: E402
+
+
+def mean_differential(wave, stimulus):
+    start, stop = stimulus.window()
+    return differential_mean(wave.time, wave.column("outp"), wave.column("outn"), start, stop)
 
 
 def run(folder, bits10, bits1m):
-    low = measure(read_wrdata(os.path.join(folder, "eye_10u.dat")), read_bits(bits10))
-    high = measure(read_wrdata(os.path.join(folder, "eye_1m.dat")), read_bits(bits1m))
+    wave10, stimulus10 = read_wrdata(os.path.join(folder, "eye_10u.dat")), read_bits(bits10)
+    wave1m, stimulus1m = read_wrdata(os.path.join(folder, "eye_1m.dat")), read_bits(bits1m)
+    low = measure(wave10, stimulus10)
+    high = measure(wave1m, stimulus1m)
+    diff10, _ = mean_differential(wave10, stimulus10)
+    diff1m, patterns1m = mean_differential(wave1m, stimulus1m)
 
     lines = [
         figure("eye_10ua_pct", low[0].opening_pct),
@@ -21,6 +30,10 @@ def run(folder, bits10, bits1m):
         figure("cm_1ma_pattern2_v", high[2][1]),
         figure("cm_10ua_v", low[1]),
         figure("cm_1ma_v", high[1]),
+        figure("mean_diff_10ua_mv", 1e3 * diff10),
+        figure("mean_diff_1ma_mv", 1e3 * diff1m),
+        figure("mean_diff_1ma_pattern1_mv", 1e3 * patterns1m[0]),
+        figure("mean_diff_1ma_pattern2_mv", 1e3 * patterns1m[1]),
     ]
 
     # diagnostics

@@ -239,13 +239,22 @@ def common_mode(time, outp, outn, start, stop, pieces=2):
     return time_mean(time, middle, start, stop), parts
 
 
+def differential_mean(time, outp, outn, start, stop, pieces=2):
+    """Mean of outp - outn over the window, and over each of its equal pieces."""
+    diff = np.asarray(outp) - np.asarray(outn)
+    edges = np.linspace(start, stop, pieces + 1)
+    parts = [time_mean(time, diff, low, high) for low, high in zip(edges[:-1], edges[1:])]
+    return time_mean(time, diff, start, stop), parts
+
+
 # whole measurement
 
 def measure(wave, stimulus, start=None, stop=None, patterns=None, outp="outp", outn="outn"):
     """Eye and common mode of one run, over the last two patterns unless a window is given."""
-    window_start, window_stop = stimulus.window(patterns)
-    start = window_start if start is None else start
-    stop = window_stop if stop is None else stop
+    if start is None or stop is None:
+        window_start, window_stop = stimulus.window(patterns)
+        start = window_start if start is None else start
+        stop = window_stop if stop is None else stop
     if stop <= start:
         raise MeasureError(f"the window {start:.6g} to {stop:.6g} s is empty")
     positive = wave.column(outp)

@@ -29,18 +29,51 @@ def sequence(order):
     return bits
 
 
+def segment(bits, start, count):
+    """`count` bits of the repeated sequence from bit `start`, wrapping at its end."""
+    if count < 1:
+        raise ValueError("a segment needs at least one bit")
+    return [bits[(start + k) % len(bits)] for k in range(count)]
+
+
+def with_run(bits, position, length, level):
+    """The bits with a run of `length` bits at `level` put in before bit `position`."""
+    if not 0 <= position <= len(bits):
+        raise ValueError(f"a run at bit {position} lies outside the {len(bits)} bits")
+    if length < 1 or level not in (0, 1):
+        raise ValueError("a run needs a positive length and a level of 0 or 1")
+    return list(bits[:position]) + [level] * length + list(bits[position:])
+
+
+def longest_run(bits, level):
+    """Length and first bit of the longest run at `level` in the repeated sequence."""
+    if level not in bits:
+        return 0, 0
+    start = next(index for index, bit in enumerate(bits) if bit != level)
+    best, first, length = 0, 0, 0
+    for offset in range(1, len(bits) + 1):
+        index = (start + offset) % len(bits)
+        if bits[index] == level:
+            length += 1
+            if length > best:
+                best, first = length, (index - length + 1) % len(bits)
+        else:
+            length = 0
+    return best, first
+
+
 def mean_level(bits, high, low):
     return low + (high - low) * sum(bits) / len(bits)
 
 
-def pwl_points(bits, patterns, rate, edge, high, low, lead, dark_after=None, mean_after=None):
+def pwl_points(bits, patterns, rate, edge, high, low, lead, dark_after=None, mean_after=None, mean=None):
     """(time, current) corners of the waveform.
 
-    The current holds the pattern mean until `lead`, and bit k occupies
-    [lead + k/rate, lead + (k+1)/rate). Every change of level is a linear ramp of
-    exactly `edge` that starts on the bit boundary. With `dark_after`, the light goes
-    off that long after the last bit ends, again with one edge; with `mean_after`, it
-    returns to the pattern mean instead.
+    The current holds the mean (by default the pattern's) until `lead`, and bit k
+    occupies [lead + k/rate, lead + (k+1)/rate). Every change of level is a linear
+    ramp of exactly `edge` that starts on the bit boundary. With `dark_after`, the
+    light goes off that long after the last bit ends, again with one edge; with
+    `mean_after`, it returns to the mean instead.
     """
     period = 1.0 / rate
     if not 0 < edge < period:
@@ -50,8 +83,10 @@ def pwl_points(bits, patterns, rate, edge, high, low, lead, dark_after=None, mea
     if patterns < 1:
         raise ValueError("at least one pattern is needed")
 
+    if mean is None:
+        mean = mean_level(bits, high, low)
     levels = [high if bit else low for bit in bits] * patterns
-    previous = mean_level(bits, high, low)
+    previous = mean
     points = [(0.0, previous)]
     for k, level in enumerate(levels):
         if level != previous:
@@ -61,7 +96,7 @@ def pwl_points(bits, patterns, rate, edge, high, low, lead, dark_after=None, mea
             previous = level
     if dark_after is not None and mean_after is not None:
         raise ValueError("give dark-after or mean-after, not both")
-    after, level = (dark_after, 0.0) if dark_after is not None else (mean_after, mean_level(bits, high, low))
+    after, level = (dark_after, 0.0) if dark_after is not None else (mean_after, mean)
     if after is not None:
         if after < 0:
             raise ValueError("the time after the last bit must not be negative")
@@ -71,12 +106,15 @@ def pwl_points(bits, patterns, rate, edge, high, low, lead, dark_after=None, mea
     return points
 
 
-def subcircuit(name, points, header):
+def subcircuit(name, points, header, scale=None):
     lines = [header, f".subckt {name} pos neg"]
     # I1 pos neg with a positive value drives current out of neg into the circuit, so with
     # pos at VDD and neg at IN it flows into IN as a photodiode's does. Checked with
     # "I1 0 a 1m" and "R1 a 0 1k", which give v(a) = +1 V.
-    text = [f"{time:.12g} {current:.9g}" for time, current in points]
+    if scale:
+        text = [f"{time:.12g} {{{current:.9g}*{scale}}}" for time, current in points]
+    else:
+        text = [f"{time:.12g} {current:.9g}" for time, current in points]
     lines.append("I1 pos neg PWL(")
     for start in range(0, len(text), 6):
         lines.append("+ " + " ".join(text[start:start + 6]))
@@ -85,10 +123,11 @@ def subcircuit(name, points, header):
     return "\n".join(lines) + "\n"
 
 
-def bits_file(header, bits, order, patterns, rate, edge, high, low, lead, dark_after=None, mean_after=None):
+def bits_file(header, bits, order, patterns, rate, edge, high, low, lead, dark_after=None, mean_after=None,
+              extra=""):
     settings = (f"# order={order} rate={rate:.12g} lead={lead:.12g} edge={edge:.12g} "
                 f"edge_timing={EDGE_TIMING} high={high:.12g} low={low:.12g} "
-                f"patterns={patterns} length={len(bits)}")
+                f"patterns={patterns} length={len(bits)}{extra}")
     if dark_after is not None:
         settings += f" dark_after={dark_after:.12g}"
     if mean_after is not None:
@@ -109,24 +148,42 @@ def main(argv=None):
                         help="turn the light off this long after the last bit, s")
     parser.add_argument("--mean-after", type=float, default=None,
                         help="return the light to the pattern mean this long after the last bit, s")
+    parser.add_argument("--segment", type=int, nargs=2, metavar=("FIRST", "COUNT"),
+                        help="send COUNT bits of the sequence from bit FIRST (negative counts from its end)")
+    parser.add_argument("--run", type=int, nargs=3, metavar=("POSITION", "LENGTH", "LEVEL"),
+                        help="put a run of LENGTH bits at LEVEL in before bit POSITION of what is sent")
+    parser.add_argument("--scale", help="deck parameter that every current is multiplied by")
     parser.add_argument("--name", required=True, help="subcircuit name")
     parser.add_argument("--out", required=True, help="SPICE file; NAME.bits is written beside it")
     args = parser.parse_args(argv)
 
     command = " ".join(["benches/prbs.py"] + [shlex.quote(arg) for arg in (sys.argv[1:] if argv is None else argv)])
+    # a segment or a run starts from the whole sequence's mean, where the loop has nulled
     bits = sequence(args.order)
+    mean = mean_level(bits, args.high, args.low)
+    extra = ""
     try:
+        if args.segment:
+            first, count = args.segment
+            bits = segment(bits, first % len(bits), count)
+            extra += f" segment_first={first % len(sequence(args.order))} segment_count={count}"
+        if args.run:
+            position, length, level = args.run
+            bits = with_run(bits, position, length, level)
+            extra += f" run_position={position} run_length={length} run_level={level}"
         points = pwl_points(bits, args.patterns, args.rate, args.edge, args.high, args.low, args.lead,
-                            args.dark_after, args.mean_after)
+                            args.dark_after, args.mean_after, mean)
     except ValueError as error:
         parser.error(str(error))
 
     spice = Path(args.out)
     spice.parent.mkdir(parents=True, exist_ok=True)
-    spice.write_text(subcircuit(args.name, points, f"* generated by {command}"))
+    if args.scale and not args.scale.isidentifier():
+        parser.error(f"'{args.scale}' is not a parameter name")
+    spice.write_text(subcircuit(args.name, points, f"* generated by {command}", args.scale))
     (spice.parent / f"{args.name}.bits").write_text(
         bits_file(f"# generated by {command}", bits, args.order, args.patterns, args.rate,
-                  args.edge, args.high, args.low, args.lead, args.dark_after, args.mean_after))
+                  args.edge, args.high, args.low, args.lead, args.dark_after, args.mean_after, extra))
     return 0
 
 

@@ -2,6 +2,7 @@
 .include ../design/soatia_afe.spice
 .include seq_tester.spice
 .param vdd=1.8
+.options klu
 
 vdd VDD 0 pwl(0 0 1u {vdd})
 iref VDD iref 20u
@@ -15,8 +16,11 @@ cpd IN VDD 250f
 
 * Tester pins. TEST rises 20 us after power-up, the earliest the tester procedure
 * allows, and START 2 us later. The clock must run through the reset, or the
-* co-simulated sequencer never leaves its unknown state.
-vclk clk_a 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+* co-simulated sequencer never leaves its unknown state. It then pauses from 110 ns
+* until just before TEST, since the idle sequencer ignores it and its edges only
+* cost time steps.
+vclk clk_a clk_b PULSE(0 {vdd} 10n 100p 100p 9.9n 20n 5)
+vclk_test clk_b 0 PULSE(0 {vdd} 19.81u 100p 100p 9.9n 20n)
 vrst rst_a 0 PWL(0 0 25n 0 25.1n {vdd})
 vtest test_a 0 PWL(0 0 20u 0 20.0001u {vdd})
 vstart start_a 0 PWL(0 0 22u 0 22.0001u {vdd} 22.04u {vdd} 22.0401u 0)

@@ -3,6 +3,7 @@
 .include seq_tester.spice
 .include ../build/stim/whole_light.spice
 .param vdd=1.8
+.options klu
 
 vdd VDD 0 {vdd}
 iref VDD iref 20u
@@ -28,13 +29,13 @@ xseq clk_a rst_a start_a test_a cmpp_a cmpn_a d3_a d2_a d1_a d0_a strobe_a done 
 + res7 res6 res5 res4 res3 res2 res1 res0 seq_tester
 
 .control
-save v(outp) v(outn) v(pass) v(done) v(d0_a) v(d1_a) v(d2_a) v(d3_a) v(cmpp_a) v(cmpn_a) v(strobe_a)
+save v(outp) v(outn) v(pass) v(done)
 
 * Threshold at the output common mode of the operating point, as the tester's DC
 * pass would find it. The co-simulated sequencer can't run a second analysis, so the
 * transient stops just after its operating point, sets VTH and resumes.
 stop when time > 1n
-tran 25p 3.0u 0 50p
+tran 100p 3.0u 0 200p
 let vth_set = (v(outp)[length(v(outp)) - 1] + v(outn)[length(v(outn)) - 1]) / 2
 print vth_set
 alter vvth dc = vth_set

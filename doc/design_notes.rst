@@ -664,3 +664,76 @@ the bench seq_cosim with the row seq_cosim_sequence at tt (a passing sequence gi
 RESULT 0101 1010 and PASS, a threshold above every level gives DONE without PASS), and
 its two pytest cases are gone. The case of a missing Icarus image is now the bench's
 own failure: with the image moved away, ``signoff sim`` reported the row unmeasured.
+
+CPU cost of a CI run
+--------------------
+
+One CI run (``bash .ci/run``) took about 170 CPU-minutes, against a budget of 120
+(user plus sys, every row and sample count as it stands). We timed one run of every
+bench at tt with ``/usr/bin/time -f '%U %S' signoff sim signoff/soatia.toml BENCH
+--corner tt --samples 0`` on commit 53706d6, with other jobs sharing the machine, and
+counted the runs that CI makes of each: five corners unless the rows name fewer, every
+``at`` combination, every mismatch sample, and the five corners again for each planted
+fault on the bench's row. The table multiplies the two, so it is an estimate at tt
+speed. The slow corners run longer (test_entry took 203 s at ss_hot against 157 s at
+tt), which is why the sum falls short of the 170 minutes measured for a whole run.
+
+===================  ====  ===========  ===========  ===========  ===========
+Bench                Runs  s a run      CPU-min      s a run      CPU-min
+                           before       before       after        after
+===================  ====  ===========  ===========  ===========  ===========
+eye                     5        382         31.9          121         10.1
+testmode               30         54         27.0           54         27.0
+whole                   5        307         25.6           66          5.5
+model                  10        141         23.6          141         23.6
+test_entry              5        157         13.1           26          2.1
+thd                     5         79          6.6           12          1.0
+loop                   30         10          4.8           10          4.8
+startup                 5         55          4.6           55          4.6
+strongarm_offset       80        1.7          2.2          1.7          2.2
+ac                     11         10          1.8           10          1.8
+vddstep                 5         19          1.6           19          1.6
+flow                    1         87          1.5           87          1.5
+test_dac_dc            15          5          1.3            5          1.3
+hold                    5         12          1.0           12          1.0
+tia_loop                5          9          0.8            9          0.8
+strongarm_decide       10        4.5          0.7          4.5          0.7
+the other eight        30     1 to 17         1.8      1 to 17          1.8
+eye_settled (new)       5          -            -    see below    see below
+Total                                       150                     91
+===================  ====  ===========  ===========  ===========  ===========
+
+The other eight are noise, supply, strongarm_cin, test_dac_off, test_dac_enable,
+fingers, seq_cosim and logic (with its fault). The build, pytest (about 25 s) and the
+drawn core's own configuration were not timed here.
+testmode, model, loop, startup and vddstep belong to other work and were not changed.
+The model's ten runs are its five corners and the five of the postamp_load_parallel
+fault, and testmode's thirty are five corners, twenty samples and the five corners of
+dac_bias_double.
+
+Four changes made the cuts, each checked against the bench as it was at tt and at
+ss_hot (``signoff sim ... --corner CORNER --samples 0``, extracted core):
+
+- KLU. Every changed transient deck sets ``.options klu``. On its own, with the step
+  unchanged, it took thd from 79 to 53 s at tt with every harmonic equal to three
+  decimals. KLU is kept out of every deck with a ``.noise`` analysis, where it breaks.
+- Maximum step. ngspice takes the smaller of the print step and a fiftieth of the run
+  as its largest step, so ``tran 10p 200n`` in thd held every step at 10 ps. thd now
+  runs ``tran 50p 120n`` (four measured periods after two of start-up) and reads
+  -35.73 against -35.74 dBc at tt and -31.79 against -31.79 dBc at ss_hot. The eye
+  runs at most 50 ps a step instead of 25 ps. With 100 ps it took longer, 154 s at
+  tt, because more steps were rejected. whole runs at most 200 ps a step instead of
+  50 ps, and saves only the four vectors that its post script reads.
+- Paused tester clock. test_entry ran its 50 MHz clock through the whole 20 us of
+  dark power-up, and every edge cut the step. The clock now runs five cycles through
+  the reset and starts again at 19.81 us. The sequencer idles until START and ignores
+  it meanwhile. OUTP - OUTN before TEST reads 7.299 against 7.303 mV at tt and 13.70
+  against 13.66 mV at ss_hot, and the sequence passes at both.
+- No repeated simulation. The settled eye bench (see "Eye after the loop has nulled")
+  runs one receiver in place of the eye bench's two, and its 10 uA run takes one
+  pattern.
+
+The eye figures at tt are 86.99 against 87.53 % (eye_1ma), 99.59 against 99.60 %
+(eye_10ua) and 9.69 against 9.66 mV (cm_shift). At ss_hot they are EYE_SSHOT.
+whole reads an eye of 99.34 against 99.47 % at tt, WHOLE_SSHOT, and function_ok is 1
+at both.

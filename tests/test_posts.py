@@ -32,10 +32,12 @@ def write_wrdata(path, columns):
             stream.write(" ".join(f"{value: .8e}" for value in row) + "\n")
 
 
-def output_file(path, middle, scale=1.0, sign=1.0, extra=False):
+def output_file(path, middle, scale=1.0, sign=1.0, extra=False, drift=None, patterns=3):
     """outp and outn around a common mode given as a function of time."""
-    time, diff = waveform(isi_levels(sent(), *ISI), 1.37 * PERIOD)
+    time, diff = waveform(isi_levels(sent(patterns), *ISI), 1.37 * PERIOD)
     diff = sign * scale * diff
+    if drift is not None:
+        diff = diff + drift(time)
     columns = {"time": time}
     if extra:
         columns["v(xdut.tail)"] = np.full(len(time), 0.3)
@@ -78,6 +80,25 @@ def test_eye_figures(tmp_path, bits, low_cm, high_cm):
     assert figures["cm_1ma_v"] == pytest.approx(high_cm, abs=1e-6)
     assert figures["cm_shift_mv"] == pytest.approx(20.0, abs=1e-3)
     assert figures["eye_1ma_lowest_one_mv"] == pytest.approx(4e3 * 0.08, rel=1e-5)
+
+
+# the ISI signal's mean over whole patterns, from the pattern's 64 ones and 63 zeros
+ISI_MEAN = (ISI[0] + ISI[1]) / 127 + ISI[2]
+
+
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_eye_mean_differential(tmp_path, bits, direction):
+    # the 1 mA differential drifts by 6 mV a pattern over the measured two
+    middle = 5e-9 + 2 * 127 * PERIOD
+    ramp = lambda t: direction * 6e-3 * (t - middle) / (127 * PERIOD)  # noqa: E731
+    output_file(tmp_path / "eye_10u.dat", lambda t: np.full(len(t), 0.9), scale=0.5, sign=-1.0)
+    output_file(tmp_path / "eye_1m.dat", lambda t: np.full(len(t), 0.9), scale=4.0, drift=ramp)
+    run, figures = post("eye_post.py", eye_arguments(bits), tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures["mean_diff_10ua_mv"] == pytest.approx(-0.5e3 * ISI_MEAN, rel=1e-5)
+    assert figures["mean_diff_1ma_mv"] == pytest.approx(4e3 * ISI_MEAN, rel=1e-5)
+    assert figures["mean_diff_1ma_pattern1_mv"] == pytest.approx(4e3 * ISI_MEAN - direction * 3.0, rel=1e-5)
+    assert figures["mean_diff_1ma_pattern2_mv"] == pytest.approx(4e3 * ISI_MEAN + direction * 3.0, rel=1e-5)
 
 
 def test_eye_inverted_output_is_closed(tmp_path, bits):

@@ -197,3 +197,67 @@ meas tran level_one find v(in) at=16n
     assert float(rest.group(1)) == pytest.approx(1e3 * 10e-6 * 64 / 127, rel=1e-6)
     assert float(zero.group(1)) == pytest.approx(0.0, abs=1e-9)
     assert float(one.group(1)) == pytest.approx(10e-3, rel=1e-6)
+
+
+# segments and runs of identical bits
+
+def test_longest_runs_of_prbs15():
+    # the register holds all ones once a period, so 15 ones lead into the first 14 zeros
+    bits = prbs.sequence(15)
+    assert prbs.longest_run(bits, 1) == (15, 32752)
+    assert prbs.longest_run(bits, 0) == (14, 0)
+    assert prbs.longest_run(prbs.sequence(7), 1) == (7, 120)
+
+
+def test_segment_wraps_at_the_end():
+    bits = prbs.sequence(15)
+    part = prbs.segment(bits, 32767 - 20, 40)
+    assert part == bits[-20:] + bits[:20]
+    assert "".join(map(str, part[5:35])) == "1" * 15 + "0" * 14 + "1"
+
+
+def test_run_is_put_in_not_over():
+    bits = prbs.sequence(7)
+    longer = prbs.with_run(bits, 127, 72, 1)
+    assert len(longer) == 127 + 72
+    assert longer[:127] == bits and longer[127:] == [1] * 72
+    assert prbs.with_run([0, 1, 0], 1, 3, 0) == [0, 0, 0, 0, 1, 0]
+
+
+@pytest.mark.parametrize("position, length, level", [(-1, 3, 1), (4, 3, 1), (1, 0, 1), (1, 3, 2)])
+def test_bad_run_fails(position, length, level):
+    with pytest.raises(ValueError):
+        prbs.with_run([0, 1, 0], position, length, level)
+
+
+def test_run_stimulus_holds_the_sequence_mean(tmp_path):
+    arguments = ["--order", "7", "--patterns", "1", "--high", "1e-3", "--lead", "5e-9",
+                 "--segment", "0", "254", "--run", "127", "72", "1", "--name", "run72_1m",
+                 "--out", str(tmp_path / "run72_1m.spice")]
+    assert prbs.main(arguments) == 0
+    time, current = pwl(tmp_path / "run72_1m.spice")
+    assert current[0] == pytest.approx(1e-3 * 64 / 127, rel=1e-9)
+
+    # light through the whole run, from bit 127 to bit 199
+    run_start = 5e-9 + 127 * PERIOD
+    inside = run_start + (np.arange(72) + 0.5) * PERIOD
+    assert np.interp(inside, time, current) == pytest.approx(np.full(72, 1e-3), rel=1e-9)
+
+    stimulus = eyemeas.read_bits(str(tmp_path / "run72_1m.bits"))
+    assert len(stimulus.pattern) == 326
+    assert list(stimulus.pattern[127:199]) == [1] * 72
+    assert list(stimulus.pattern[199:]) == prbs.sequence(7)
+    assert "run_length=72" in (tmp_path / "run72_1m.bits").read_text()
+
+
+def test_prbs15_segment_stimulus(tmp_path):
+    arguments = ["--order", "15", "--patterns", "1", "--high", "3e-4", "--lead", "5e-9",
+                 "--segment", "-142", "283", "--name", "prbs15_300u", "--out", str(tmp_path / "prbs15_300u.spice")]
+    assert prbs.main(arguments) == 0
+    stimulus = eyemeas.read_bits(str(tmp_path / "prbs15_300u.bits"))
+    pattern = "".join(map(str, stimulus.pattern))
+    assert len(pattern) == 283
+    assert pattern[127:156] == "1" * 15 + "0" * 14
+    assert "1" * 16 not in pattern and "0" * 15 not in pattern
+    _, current = pwl(tmp_path / "prbs15_300u.spice")
+    assert current[0] == pytest.approx(3e-4 * 16384 / 32767, rel=1e-9)

@@ -1,0 +1,41 @@
+* Soatia eye after 72 identical ones: PRBS7, the run, then PRBS7 at 300 uA and 1 mA peak-to-peak
+.include rx_idle.spice
+.include ../build/stim/run72_300u.spice
+.include ../build/stim/run72_1m.spice
+.param vdd=1.8
+.options klu
+
+vdd VDD 0 {vdd}
+
+xrx_mid VDD 0 in_mid outp_mid outn_mid rx_idle
+xpd_mid VDD in_mid run72_300u
+cpd_mid in_mid VDD 250f
+
+xrx_high VDD 0 in_high outp_high outn_high rx_idle
+xpd_high VDD in_high run72_1m
+cpd_high in_high VDD 250f
+
+.control
+save v(outp_mid) v(outn_mid) v(outp_high) v(outn_high)
+save v(xrx_mid.xafe.xfront.xloop.boost_on) v(xrx_high.xafe.xfront.xloop.boost_on)
+save v(xrx_mid.xafe.xfront.xloop.vsink) v(xrx_high.xafe.xfront.xloop.vsink)
+tran 25p 530n 0 50p
+
+* the run covers bits 127 to 198, from 209.2 to 324.9 ns
+meas tran boost_on_300ua_max_v max v(xrx_mid.xafe.xfront.xloop.boost_on) from=0 to=530n
+meas tran boost_on_1ma_max_v max v(xrx_high.xafe.xfront.xloop.boost_on) from=0 to=530n
+meas tran vsink_300ua_before_v find v(xrx_mid.xafe.xfront.xloop.vsink) at=209n
+meas tran vsink_300ua_after_v find v(xrx_mid.xafe.xfront.xloop.vsink) at=330n
+meas tran vsink_1ma_before_v find v(xrx_high.xafe.xfront.xloop.vsink) at=209n
+meas tran vsink_1ma_after_v find v(xrx_high.xafe.xfront.xloop.vsink) at=330n
+let vsink_300ua_step_mv = 1e3 * (vsink_300ua_after_v - vsink_300ua_before_v)
+let vsink_1ma_step_mv = 1e3 * (vsink_1ma_after_v - vsink_1ma_before_v)
+print vsink_300ua_step_mv vsink_1ma_step_mv
+let outp = v(outp_mid)
+let outn = v(outn_mid)
+wrdata run72_300u.dat outp outn
+let outp = v(outp_high)
+let outn = v(outn_high)
+wrdata run72_1m.dat outp outn
+.endc
+.end
