@@ -17,9 +17,11 @@ cload_n OUTN 0 150f
 xpd VDD IN whole_light
 cpd IN VDD 250f
 
-* tester pins: 50 MHz clock, reset, TEST after the data, then START 2 us later, as
-* the tester procedure waits
-vclk clk_a 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+* Tester pins: 50 MHz clock, reset, TEST after the data, then START 2 us later, as
+* the tester procedure waits. The clock pauses from 110 ns until just before START,
+* since the idle sequencer ignores it and its edges only cost time steps.
+vclk clk_a clk_b PULSE(0 {vdd} 10n 100p 100p 9.9n 20n 5)
+vclk_seq clk_b 0 PULSE(0 {vdd} 2.41u 100p 100p 9.9n 20n)
 vrst rst_a 0 PWL(0 0 25n 0 25.1n {vdd})
 vtest test_a 0 PWL(0 0 445n 0 445.1n {vdd})
 vstart start_a 0 PWL(0 0 2.445u 0 2.4451u {vdd} 2.485u {vdd} 2.4851u 0)

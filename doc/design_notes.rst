@@ -684,7 +684,7 @@ Bench                Runs  s a run      CPU-min      s a run      CPU-min
 ===================  ====  ===========  ===========  ===========  ===========
 eye                     5        382         31.9          121         10.1
 testmode               30         54         27.0           54         27.0
-whole                   5        307         25.6           66          5.5
+whole                   5        307         25.6           49          4.1
 model                  10        141         23.6          141         23.6
 test_entry              5        157         13.1           26          2.1
 thd                     5         79          6.6           12          1.0
@@ -699,8 +699,8 @@ hold                    5         12          1.0           12          1.0
 tia_loop                5          9          0.8            9          0.8
 strongarm_decide       10        4.5          0.7          4.5          0.7
 the other eight        30     1 to 17         1.8      1 to 17          1.8
-eye_settled (new)       5          -            -    see below    see below
-Total                                       150                     91
+eye_settled (new)       5          -            -          176         14.7
+Total                                       150                    105
 ===================  ====  ===========  ===========  ===========  ===========
 
 The other eight are noise, supply, strongarm_cin, test_dac_off, test_dac_enable,
@@ -712,7 +712,9 @@ fault, and testmode's thirty are five corners, twenty samples and the five corne
 dac_bias_double.
 
 Four changes made the cuts, each checked against the bench as it was at tt and at
-ss_hot (``signoff sim ... --corner CORNER --samples 0``, extracted core):
+ss_hot. The changed decks ran as copies with absolute include paths from a scratch
+configuration that includes signoff/soatia.toml (``signoff sim CONFIG BENCH --corner
+CORNER --samples 0``, extracted core), the old ones from signoff/soatia.toml.
 
 - KLU. Every changed transient deck sets ``.options klu``. On its own, with the step
   unchanged, it took thd from 79 to 53 s at tt with every harmonic equal to three
@@ -730,10 +732,110 @@ ss_hot (``signoff sim ... --corner CORNER --samples 0``, extracted core):
   it meanwhile. OUTP - OUTN before TEST reads 7.299 against 7.303 mV at tt and 13.70
   against 13.66 mV at ss_hot, and the sequence passes at both.
 - No repeated simulation. The settled eye bench (see "Eye after the loop has nulled")
-  runs one receiver in place of the eye bench's two, and its 10 uA run takes one
-  pattern.
+  runs one receiver in place of the eye bench's two, its search runs are also its
+  measured run, and its 10 uA run takes one pattern. whole pauses its clock the same
+  way, from 110 ns until just before START.
 
 The eye figures at tt are 86.99 against 87.53 % (eye_1ma), 99.59 against 99.60 %
-(eye_10ua) and 9.69 against 9.66 mV (cm_shift). At ss_hot they are EYE_SSHOT.
-whole reads an eye of 99.34 against 99.47 % at tt, WHOLE_SSHOT, and function_ok is 1
-at both.
+(eye_10ua) and 9.69 against 9.66 mV (cm_shift). At ss_hot they are 94.34 against 93.97 %, 93.38 against 94.91 % and 19.74 against
+19.76 mV, and the run took 127 instead of 437 CPU-seconds.
+whole reads an eye of 99.34 against 99.47 % at tt and 89.20 against 94.87 % at ss_hot,
+and function_ok is 1 at both. That eye only has to be open for the row, so we took the
+longer step. With 100 ps it read 93.37 % at ss_hot but took 155 CPU-seconds at tt
+against 49. At ss_hot the old deck took 230 CPU-seconds and the new one 59.
+
+Eye after the loop has nulled
+-----------------------------
+
+The specification starts every eye run from the loop's operating point at the mean
+photocurrent. Under 1 mA PRBS that point is not where the loop settles. The chain is
+driven hard in one direction (the 1 mA eye at tt has its ones near +0.44 V and its zeros
+near -0.92 V), so the mean of OUTP - OUTN over the measured patterns of the eye bench
+reads -224 mV at tt and -171 mV at ss_hot, and creeps up by about 2 mV a pattern while
+the loop amplifier slews. The eye bench now prints that mean (mean_diff_1ma_mv, and
+mean_diff_1ma_pattern1_mv and _pattern2_mv for each measured pattern).
+
+Letting the loop null by itself would take tens of microseconds of 1 mA PRBS, so the
+settled bench (``eye_settled``) starts the integrator at the null instead. Each run
+holds VSINK at a trial value through ``.ic`` for the operating point and then lets it
+go, and a secant search on the mean differential over the window (16 bits after the
+lead to the end of the second pattern) places it, at most five runs. The first step
+takes 0.55 V of VSINK for every volt of differential, which is about what the chain
+gives, and the search has ended within 0.5 mV after four runs at every corner run so
+far. The last run is the measured one. The same receiver then takes 10 uA (the
+stimulus is the 1 mA one scaled by a parameter) from its own operating point for one
+pattern, for the common mode. Its project rows hold the mean differential within
+2 mV, the eye at 1 mA to 50 % and the common-mode shift to 50 mV, at every corner.
+
+Two things are not at rest in these runs. The bias filters (VBP, VI0 and VCAS, near
+0.4 us) start from their values at the operating point, and in the eye bench they move
+the mean differential by about 55 mV between the first and the second pattern. The
+search folds that into the window, so the row on the mean differential is met by
+construction and shows only that the search converged. The loop also keeps pulling
+OUTP - OUTN down at the null, by 3.2 to 4.7 mV a pattern (mean_diff_1ma_drift_mv, the
+same bits one pattern apart). Its amplifier sees the ripple of the 41 ns input filter,
+far larger than its linear range, so it settles where the filtered differential spends
+equal time on either side of zero rather than where its mean is zero. The loop's own
+rest point therefore lies below a zero mean, and we have not found it here.
+
+The deck and post script of eye_settled, run as ``signoff sim CONFIG BENCH --corner
+CORNER --samples 0`` from a scratch configuration that includes signoff/soatia.toml
+(extracted core), read:
+
+===========  ==========  =========  ==========  ===============
+Corner       VSINK move  eye_1ma    cm_shift    Drift a pattern
+===========  ==========  =========  ==========  ===============
+tt           -110 mV     86.7 %     35.7 mV     -4.4 mV
+ss_hot       -97 mV      93.7 %     43.1 mV     -3.5 mV
+ff_cold      -97 mV      88.5 %     20.4 mV     -4.7 mV
+ff_hot       -94 mV      86.8 %     17.8 mV     -3.2 mV
+ss_cold      -104 mV     92.7 %     47.7 mV     -3.9 mV
+===========  ==========  =========  ==========  ===============
+
+From the operating point (the eye bench) the same figures read 87.0 % and 9.7 mV at
+tt and 94.3 % and 19.7 mV at ss_hot. The eye hardly moves, but the output common mode
+at 1 mA rises by 23 to 26 mV at those corners once the loop has taken the sink current
+down. At ss_cold the settled shift reads 47.7 mV against the 50 mV of the row, the
+closest figure of the bench.
+
+A run costs 146 to 176 CPU-seconds over the corners (four 1 mA runs and the short 10 uA one), so
+the bench adds about 15 CPU-minutes to CI.
+
+Long runs of identical bits
+---------------------------
+
+The slow boost must not fire on long runs of identical bits. Two benches run the eye
+around such runs at 300 uA and 1 mA peak-to-peak, each from the operating point at the
+mean: ``eye_run72`` sends a PRBS7 pattern, 72 ones and another pattern, and
+``eye_prbs15`` sends the 283 bits of 2^15-1 PRBS from 127 bits before its 15 ones to
+127 bits after the 14 zeros that follow them (``benches/prbs.py --segment`` and
+``--run``). Each prints the eye before the run (bits 16 to 126) and over the bits after
+it, the largest boost_on and the move of VSINK across the run. A run of either costs
+150 to 170 CPU-seconds at tt, 13 to 14 CPU-minutes over the corners, so the two are not
+in CI. ``make runs`` runs them at tt and ss_hot.
+
+With ``signoff sim signoff/soatia.toml BENCH --corner tt --samples 0`` (extracted core,
+today's loop):
+
+==================  =========  =========  ==========  ==========  ==========
+Stimulus            Light      boost_on   VSINK move  Eye before  Eye after
+==================  =========  =========  ==========  ==========  ==========
+72 ones             300 uApp   1.79 V     +3.8 mV     95.5 %      87.8 %
+72 ones             1 mApp     0.79 V     -1.1 mV     89.9 %      87.4 %
+PRBS15, 15 and 14   300 uApp   0.02 V     0.0 mV      96.7 %      96.5 %
+PRBS15, 15 and 14   1 mApp     0.02 V     -0.2 mV     94.4 %      91.0 %
+==================  =========  =========  ==========  ==========  ==========
+
+The boost stays off through the longest runs of 2^15-1 PRBS. Through 72 ones it fires
+at 300 uA (boost_on reaches the supply) and half-way at 1 mA, and the 300 uA eye after
+the run closes from 95.5 to 87.8 %, but it stays open at both levels. At 1 mA the runs
+start 170 to 220 mV from the null (see "Eye after the loop has nulled"), which holds
+the detector's differential down, so the 1 mA figures understate what a settled
+receiver would see.
+
+At ss_hot (``--corner ss_hot``, the second corner of ``make runs``) the boost stays off
+in all four cases (boost_on at most 0.25 V through 72 ones and 0.02 V through the
+PRBS15 runs). The eye after 72 ones reads 94.8 % at 300 uA and 93.8 % at 1 mA, against
+95.5 and 95.1 % before, and after the PRBS15 runs 96.5 and 95.2 %, against 96.7 and
+95.5 %. The mean differential over a piece of PRBS15 follows the ones and zeros that
+the piece holds, so the benches print it but it says little about the loop.
