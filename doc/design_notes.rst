@@ -668,15 +668,17 @@ own failure: with the image moved away, ``signoff sim`` reported the row unmeasu
 CPU cost of a CI run
 --------------------
 
-One CI run (``bash .ci/run``) took about 170 CPU-minutes, against a budget of 120
-(user plus sys, every row and sample count as it stands). We timed one run of every
+The architecture plan (section "Revision 3: beyond the specification") puts one CI run
+(``bash .ci/run``) at about 170 CPU-minutes, against a budget of 120 (user plus sys,
+every row and sample count as it stands). We timed one run of every
 bench at tt with ``/usr/bin/time -f '%U %S' signoff sim signoff/soatia.toml BENCH
 --corner tt --samples 0`` on commit 53706d6, with other jobs sharing the machine, and
 counted the runs that CI makes of each: five corners unless the rows name fewer, every
 ``at`` combination, every mismatch sample, and the five corners again for each planted
 fault on the bench's row. The table multiplies the two, so it is an estimate at tt
 speed. The slow corners run longer (test_entry took 203 s at ss_hot against 157 s at
-tt), which is why the sum falls short of the 170 minutes measured for a whole run.
+tt), which is one reason why the sum falls short of the plan's 170 minutes. A whole CI
+run was not timed here.
 
 ===================  ====  ===========  ===========  ===========  ===========
 Bench                Runs  s a run      CPU-min      s a run      CPU-min
@@ -714,7 +716,8 @@ dac_bias_double.
 Four changes made the cuts, each checked against the bench as it was at tt and at
 ss_hot. The changed decks ran as copies with absolute include paths from a scratch
 configuration that includes signoff/soatia.toml (``signoff sim CONFIG BENCH --corner
-CORNER --samples 0``, extracted core), the old ones from signoff/soatia.toml.
+CORNER --samples 0``, extracted core), the old ones from signoff/soatia.toml at commit
+53706d6 (whole at ss_hot from a copy of that deck).
 
 - KLU. Every changed transient deck sets ``.options klu``. On its own, with the step
   unchanged, it took thd from 79 to 53 s at tt with every harmonic equal to three
@@ -724,7 +727,7 @@ CORNER --samples 0``, extracted core), the old ones from signoff/soatia.toml.
   runs ``tran 50p 120n`` (four measured periods after two of start-up) and reads
   -35.73 against -35.74 dBc at tt and -31.79 against -31.79 dBc at ss_hot. The eye
   runs at most 50 ps a step instead of 25 ps. With 100 ps it took longer, 154 s at
-  tt, because more steps were rejected. whole runs at most 200 ps a step instead of
+  tt. whole runs at most 200 ps a step instead of
   50 ps, and saves only the four vectors that its post script reads.
 - Paused tester clock. test_entry ran its 50 MHz clock through the whole 20 us of
   dark power-up, and every edge cut the step. The clock now runs five cycles through
