@@ -3,6 +3,7 @@
 .include seq_tester.spice
 .include ../build/stim/whole_light.spice
 .param vdd=1.8
+.options klu
 
 vdd VDD 0 {vdd}
 iref VDD iref 20u
@@ -16,9 +17,11 @@ cload_n OUTN 0 150f
 xpd VDD IN whole_light
 cpd IN VDD 250f
 
-* tester pins: 50 MHz clock, reset, TEST after the data, then START 2 us later, as
-* the tester procedure waits
-vclk clk_a 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+* Tester pins: 50 MHz clock, reset, TEST after the data, then START 2 us later, as
+* the tester procedure waits. The clock pauses from 110 ns until just before START,
+* since the idle sequencer ignores it and its edges only cost time steps.
+vclk clk_a clk_b PULSE(0 {vdd} 10n 100p 100p 9.9n 20n 5)
+vclk_seq clk_b 0 PULSE(0 {vdd} 2.41u 100p 100p 9.9n 20n)
 vrst rst_a 0 PWL(0 0 25n 0 25.1n {vdd})
 vtest test_a 0 PWL(0 0 445n 0 445.1n {vdd})
 vstart start_a 0 PWL(0 0 2.445u 0 2.4451u {vdd} 2.485u {vdd} 2.4851u 0)
@@ -28,13 +31,13 @@ xseq clk_a rst_a start_a test_a cmpp_a cmpn_a d3_a d2_a d1_a d0_a strobe_a done 
 + res7 res6 res5 res4 res3 res2 res1 res0 seq_tester
 
 .control
-save v(outp) v(outn) v(pass) v(done) v(d0_a) v(d1_a) v(d2_a) v(d3_a) v(cmpp_a) v(cmpn_a) v(strobe_a)
+save v(outp) v(outn) v(pass) v(done)
 
 * Threshold at the output common mode of the operating point, as the tester's DC
 * pass would find it. The co-simulated sequencer can't run a second analysis, so the
 * transient stops just after its operating point, sets VTH and resumes.
 stop when time > 1n
-tran 25p 3.0u 0 50p
+tran 100p 3.0u 0 200p
 let vth_set = (v(outp)[length(v(outp)) - 1] + v(outn)[length(v(outn)) - 1]) / 2
 print vth_set
 alter vvth dc = vth_set
