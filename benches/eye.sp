@@ -21,13 +21,17 @@ cpd_high in_high VDD 250f
 save v(outp_low) v(outn_low) v(outp_high) v(outn_high) v(in_high)
 save v(xrx_high.xafe.xfront.xpostamp.sa) v(xrx_high.xafe.xfront.xpostamp.sb)
 save v(xrx_high.xafe.xfront.xloop.boost_on) v(xrx_low.xafe.xfront.xloop.dark_on_b)
+save v(xrx_high.xafe.xfront.xloop.slow_up) v(xrx_high.xafe.xfront.xloop.slow_dn)
 tran 25p 620n 0 50p
 meas tran tail_a_min_v min v(xrx_high.xafe.xfront.xpostamp.sa) from=100n to=620n
 meas tran tail_b_min_v min v(xrx_high.xafe.xfront.xpostamp.sb) from=100n to=620n
 meas tran in_1ma_min_v min v(in_high) from=100n to=620n
 
-* the slew boost's switch drive must stay at VSS through the 1 mA eye
+* The fast detector may fire in long runs; the boost needs the slow one too, which
+* must stay at VSS through the 1 mA eye.
 meas tran boost_on_1ma_max_v max v(xrx_high.xafe.xfront.xloop.boost_on) from=0 to=620n
+meas tran slow_up_1ma_max_v max v(xrx_high.xafe.xfront.xloop.slow_up) from=0 to=620n
+meas tran slow_dn_1ma_max_v max v(xrx_high.xafe.xfront.xloop.slow_dn) from=0 to=620n
 
 * near dark, the start-up aid's switch drive must stay at VDD through the 10 uA eye
 meas tran dark_aid_10ua_min_v min v(xrx_low.xafe.xfront.xloop.dark_on_b) from=0 to=620n

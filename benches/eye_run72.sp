@@ -18,12 +18,17 @@ cpd_high in_high VDD 250f
 .control
 save v(outp_mid) v(outn_mid) v(outp_high) v(outn_high)
 save v(xrx_mid.xafe.xfront.xloop.boost_on) v(xrx_high.xafe.xfront.xloop.boost_on)
+save v(xrx_mid.xafe.xfront.xloop.slow_up) v(xrx_high.xafe.xfront.xloop.slow_up)
 save v(xrx_mid.xafe.xfront.xloop.vsink) v(xrx_high.xafe.xfront.xloop.vsink)
 tran 25p 530n 0 50p
 
 * the run covers bits 127 to 198, from 209.2 to 324.9 ns
 meas tran boost_on_300ua_max_v max v(xrx_mid.xafe.xfront.xloop.boost_on) from=0 to=530n
 meas tran boost_on_1ma_max_v max v(xrx_high.xafe.xfront.xloop.boost_on) from=0 to=530n
+
+* the fast detector may fire in a run; the boost also needs the slow one
+meas tran slow_up_300ua_max_v max v(xrx_mid.xafe.xfront.xloop.slow_up) from=0 to=530n
+meas tran slow_up_1ma_max_v max v(xrx_high.xafe.xfront.xloop.slow_up) from=0 to=530n
 meas tran vsink_300ua_before_v find v(xrx_mid.xafe.xfront.xloop.vsink) at=209n
 meas tran vsink_300ua_after_v find v(xrx_mid.xafe.xfront.xloop.vsink) at=330n
 meas tran vsink_1ma_before_v find v(xrx_high.xafe.xfront.xloop.vsink) at=209n

@@ -25,13 +25,161 @@ Block diagram
                 |                      |
       IN -------+----------------------+---------------+
                 |                                      |
-           +----v--------------+          offset_loop sink: I0 + integrated correction
+           +----v--------------+          offset_loop sink: I_s + integrated correction
            | tia_core   main   |--OUT--------------+     (held in TEST, plus a 75 uA test sink)
-           |  cascode CS + Rf  |                   v                      ^
+           | cascode, Rf, lift |                   v                      ^
            |   replica + 250 fF|--ROUT--[RC]--> [postamp] --OUTP/OUTN--+--+ RC, OTA, 59 pF
            +-------------------+                     150 fF each      +--> strongarm x2 vs VTH
-                 RIN <--- offset_loop fixed I0 sink
-      bias: 20 uA IREF -> VCAS, VBP, tails, I0, test sink, DAC bias    soatia_seq: code, STROBE, RESULT, PASS
+                 RIN <--- offset_loop I_s sink
+      bias: 20 uA IREF -> VCAS, VBP, tails, VI0, test sink, DAC bias    soatia_seq: code, STROBE, RESULT, PASS
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IN
+     - in
+     - photodiode anode; photocurrent flows into IN
+   * - IREF
+     - in
+     - 20 uA from the bench into an NMOS diode
+   * - OUTP, OUTN
+     - out
+     - differential output, OUTP - OUTN rises with light, 150 fF load each
+   * - TEST
+     - in
+     - 1 holds the offset loop and turns on the DAC, the comparators and their biases
+   * - D0 to D3
+     - in
+     - DAC code, binary, D0 = 10 uA
+   * - STROBE
+     - in
+     - comparator clock, decisions on the rising edge, only while TEST is 1
+   * - VTH
+     - in
+     - tester threshold for both comparators
+   * - CMPP, CMPN
+     - out
+     - 1 when OUTP > VTH and when OUTN > VTH
+
+The sequencer ``soatia_seq`` runs from the 50 MHz tester clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK, RST_N
+     - in
+     - tester clock, asynchronous active-low reset
+   * - START
+     - in
+     - a rising edge while TEST is 1 starts a sequence
+   * - TEST
+     - in
+     - the same tester pin as the front end's TEST
+   * - CMPP, CMPN
+     - in
+     - comparator decisions
+   * - CODE[3:0], STROBE
+     - out
+     - to D0..D3 and STROBE of the front end
+   * - DONE, PASS
+     - out
+     - sequence finished, and both outputs crossed VTH cleanly
+   * - RESULT[7:0]
+     - out
+     - RESULT[2k] is CMPP and RESULT[2k+1] is CMPN at step k
+
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     - all corners; a 50 mV step in 1 ns is the supply-rejection case
+   * - Temperature
+     - -40 to 85 C
+     - slow corners at 1.62 V, fast at 1.98 V, both temperature ends
+   * - Reference current IREF
+     - 20 uA
+     - into IREF from a current source to VDD
+   * - Photodiode
+     - 250 fF, cathode to VDD, anode to IN
+     - its shot noise is not in the noise figures
+   * - Signal photocurrent
+     - 10 uA to 1 mA peak-to-peak, 622.08 Mb/s NRZ
+     - 100 ps edges, 2^7-1 PRBS in the eye benches
+   * - Mean photocurrent
+     - dark to 500 uA
+     - the offset loop's figures hold at 5 uA and 500 uA
+   * - Load on OUTP and OUTN
+     - 150 fF each
+     - the limiting amplifier's input
+   * - Tester threshold VTH
+     - VDD - 0.62 V to VDD - 0.16 V
+     - the range over which the comparators are shown to decide 5 mV
+   * - Tester clock CLK
+     - 50 MHz
+     - the sequencer's clock; logic levels are VSS and VDD
+
+Normal operation
+----------------
+
+The TIA's input rests at V_GS(M1), about 0.76 V at the typical corner. A lift of
+7.5 kohm from each input to VSS draws about 100 uA through the 3 kohm feedback resistor,
+and the sink's standing current I_s (10 uA) adds to it, so the output and its replica's
+rest near 1.1 V. Lift and feedback resistor are made of one unit, so that level moves
+with V_GS(M1) alone over the corners. A PMOS source beside each load resistor carries
+about 1 mA of M1's current. The post-amplifier compares the main output with the
+replica, low-pass filtered at about 1.3 MHz, and its outputs rest 0.33 to 0.41 V below
+the supply. The offset loop filters OUTP and OUTN at about 3.5 MHz, integrates their
+difference on 59 pF and drives the main sink, which carries the mean photocurrent plus
+I_s, so OUTP - OUTN rests at zero. A slew boost that needs both a fast (20 ns) and a
+slow (1 us) average of the output far from zero moves the integrator at 30 uA in either
+direction, so a run of identical bits does not start it, and the loop recovers from a
+step of the mean light between 5 and 500 uA within 10 us. From power-up with 500 uA
+of light the outputs settle within 10 us at every corner. A dark part is still short
+of its null when the tester raises TEST at 20 us, by 7.3 mV at tt and 13.7 mV at ss_hot
+(single test_entry runs), because the loop is slowest with the sink near I_s. That
+offset moves every code alike, so it leaves the test-mode slope as it is.
+
+
+Electrical characteristics.
+
+Block diagram
+-------------
+
+::
+
+               VDD (photodiode cathode)
+                |
+              [PD 250 fF]          test_dac (4 b, 10 uA LSB, cascoded, on in TEST)
+                |                      |
+      IN -------+----------------------+---------------+
+                |                                      |
+           +----v--------------+          offset_loop sink: I_s + integrated correction
+           | tia_core   main   |--OUT--------------+     (held in TEST, plus a 75 uA test sink)
+           | cascode, Rf, lift |                   v                      ^
+           |   replica + 250 fF|--ROUT--[RC]--> [postamp] --OUTP/OUTN--+--+ RC, OTA, 59 pF
+           +-------------------+                     150 fF each      +--> strongarm x2 vs VTH
+                 RIN <--- offset_loop I_s sink
+      bias: 20 uA IREF -> VCAS, VBP, tails, VI0, test sink, DAC bias    soatia_seq: code, STROBE, RESULT, PASS
 
 Pins
 ----

@@ -4,10 +4,12 @@ Soatia is the optical-receiver front end of our SKY130 optical-link chip. A 250 
 photodiode drives a cascode shunt-feedback transimpedance amplifier whose load resistor
 has a PMOS current source beside it, a matched replica sets the reference level, and a
 degenerated differential post-amplifier drives 150 fF of limiting-amplifier input on
-each output. Main and replica TIA are drawn in Magic and simulated extracted. An
-integrating offset loop sinks the mean photocurrent at the TIA input, so the outputs
-cross at zero differential from 10 uA to 1 mA of light, and a slew boost settles it
-within 10 us of power-up. For production test without light, a TEST pin holds the
+each output. Main and replica TIA are drawn in Magic and simulated extracted. A
+resistor from each TIA input to ground lifts the outputs to the post-amplifier's input
+range without a noisy current source. An integrating offset loop sinks the mean
+photocurrent at the TIA input, so the outputs cross at zero differential from 10 uA to
+1 mA of light, and a slew boost in both directions settles it within 10 us of power-up
+or of a step in the mean light. For production test without light, a TEST pin holds the
 loop, a 4-bit current DAC steps the input, and two StrongARM comparators read the
 outputs against a tester threshold under a small SystemVerilog sequencer.
 
@@ -18,13 +20,13 @@ outputs against a tester threshold under a small SystemVerilog sequencer.
              |                    |
    IN -------+--------------------+----------------+
              |                                     |
-        +----v--------------+          offset_loop sink: I0 + integrated correction
+        +----v--------------+          offset_loop sink: I_s + integrated correction
         | tia_core   main   |--OUT-------------+          (held in TEST, plus a 75 uA test sink)
-        |  cascode CS + Rf  |                  v                     ^
+        | cascode, Rf, lift |                  v                     ^
         |   replica + 250 fF|--ROUT--[RC]-->[postamp]--OUTP/OUTN--+--+ RC, OTA, 59 pF
         +-------------------+                     150 fF each    +--> strongarm x2 (OUTP, OUTN vs VTH)
-              RIN <--- offset_loop fixed I0 sink
-   bias: 20 uA IREF -> VCAS, VBP, tails, I0, test sink, DAC bias   soatia_seq: code, STROBE, RESULT, PASS
+              RIN <--- offset_loop I_s sink
+   bias: 20 uA IREF -> VCAS, VBP, tails, VI0, test sink, DAC bias   soatia_seq: code, STROBE, RESULT, PASS
 ```
 
 ## Results
