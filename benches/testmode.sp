@@ -1,48 +1,40 @@
-* Soatia testmode: DC levels at the four test codes against the 10 MHz transimpedance
+* Soatia testmode: DC levels at the four test codes against the 10 MHz transimpedance of the same receiver
 .include ../design/soatia_afe.spice
 .param vdd=1.8 iavg=5u
 
 vdd VDD 0 {vdd}
 vth vth 0 {vdd/2}
-
-* Test-mode receiver, dark. The loop nulls at the operating point and TEST rises at
-* 50 ns and freezes it. The tester waits 2 us for the DAC and the test offset to
-* settle, then steps the codes 0, 5, 10 and 15 every 200 ns.
 iref VDD iref 20u
 xafe VDD 0 in iref outp outn test d0 d1 d2 d3 0 vth cmpp cmpn soatia_afe
+ipd VDD in dc {iavg} ac 1
 cpd in VDD 250f
 cload_p outp 0 150f
 cload_n outn 0 150f
+
+* tester pins: TEST at 50 ns, 2 us for the DAC and the test sink, then codes 0, 5, 10, 15
 vtest test 0 pwl(0 0 50n 0 50.1n {vdd})
 vd0 d0 0 pwl(0 0 2.3u 0 2.3001u {vdd} 2.5u {vdd} 2.5001u 0 2.7u 0 2.7001u {vdd})
 vd1 d1 0 pwl(0 0 2.5u 0 2.5001u {vdd})
 vd2 d2 0 pwl(0 0 2.3u 0 2.3001u {vdd} 2.5u {vdd} 2.5001u 0 2.7u 0 2.7001u {vdd})
 vd3 d3 0 pwl(0 0 2.5u 0 2.5001u {vdd})
 
-* data mode, for the AC transimpedance
-iref_ac VDD iref_ac 20u
-xac VDD 0 in_ac iref_ac outp_ac outn_ac 0 0 0 0 0 0 vth cmpp_ac cmpn_ac soatia_afe
-ipd VDD in_ac dc {iavg} ac 1
-cpd_ac in_ac VDD 250f
-cload_p_ac outp_ac 0 150f
-cload_n_ac outn_ac 0 150f
-
-* the DAC alone at full scale into 0.7 V, biased as in the receiver
-iref_dac VDD iref_dac 20u
-xbias_dac VDD 0 iref_dac VDD vcas_dac vtail_dac vloop_dac vi0_dac VDD dac_bias vbp_dac bias
-xdac VDD 0 dac_out VDD VDD VDD VDD VDD dac_bias test_dac
-vdac_out dac_out 0 0.7
-
 .control
-op
-let dac_full_scale_ua = i(vdac_out) * 1e6
-print dac_full_scale_ua
+* data mode first, TEST low at the operating point
 ac lin 1 10e6 10e6
-let zt_ac_ohm = mag(v(outp_ac) - v(outn_ac))
+let zt_ac_ohm = mag(v(outp) - v(outn))
 print zt_ac_ohm
 
-save v(outp) v(outn) v(xafe.xfront.xpostamp.sa) v(xafe.xfront.xpostamp.sb)
-tran 1n 2.9u
+* Dark for the test run, as on the tester. The transient starts from its own
+* operating point, and the run keeps this receiver's mismatch draw.
+alter ipd dc = 0
+save v(outp) v(outn)
+
+* Steps of up to 20 ns keep the run short. The trapezoidal rule rings by about 2 mV
+* from point to point at that step, so the transient integrates with Gear.
+option method=gear
+tran 1n 2.9u 0 20n
+
+* levels over the last 100 ns of each code
 let diff = v(outp) - v(outn)
 meas tran y0 avg diff from=2.2u to=2.3u
 meas tran y5 avg diff from=2.4u to=2.5u
@@ -52,10 +44,6 @@ meas tran p0 avg v(outp) from=2.2u to=2.3u
 meas tran p5 avg v(outp) from=2.4u to=2.5u
 meas tran p10 avg v(outp) from=2.6u to=2.7u
 meas tran p15 avg v(outp) from=2.8u to=2.9u
-meas tran tail_a_code0_v avg v(xafe.xfront.xpostamp.sa) from=2.2u to=2.3u
-meas tran tail_b_code0_v avg v(xafe.xfront.xpostamp.sb) from=2.2u to=2.3u
-meas tran tail_a_code15_v avg v(xafe.xfront.xpostamp.sa) from=2.8u to=2.9u
-meas tran tail_b_code15_v avg v(xafe.xfront.xpostamp.sb) from=2.8u to=2.9u
 
 * least-squares slope against the DAC current, codes at -75 -25 25 75 uA about their mean
 let zt_test_ohm = (-75 * y0 - 25 * y5 + 25 * y10 + 75 * y15) / 12500 * 1e6
