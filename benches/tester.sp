@@ -40,6 +40,9 @@ print zt_ac_ohm
 alter ipd dc = 0
 save v(cmpp) v(cmpn) v(outp) v(outn)
 option method=gear
+
+* The transient has room for 41 reads and stops after each one. A search that ends
+* sooner leaves it paused after the go/no-go read.
 stop when time > 22.51u
 tran 1n 922.51u 0 1u
 

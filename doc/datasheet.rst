@@ -809,43 +809,85 @@ Production test
 With the photodiode dark and TEST low, the offset loop nulls the outputs. Raising TEST
 switches the loop amplifier off, so the integrator holds that null, and switches a
 75 uA sink into IN. The DAC codes 0, 5, 10 and 15 then put -75, -25, +25 and +75 uA
-into IN about the nulled point. The tester proceeds as follows.
+into IN about the nulled point, and the sequencer reads both outputs against VTH at
+each code.
+
+The tester sees the outputs only through the comparators, so it finds the DC level of
+each output at each code by moving VTH between sequences. We keep TEST high for no
+longer than one sequence. A tester's DC source needs tens of microseconds or more to
+settle after a step, and the held null drifts while TEST is high (by up to 0.73 % of the
+span between codes 15 and 0 over 300 us at ff_hot, hold bench, CI run of commit
+bc7fe19). VTH is therefore moved only while TEST is low, and every read starts from a
+fresh null.
 
 1. Power-up. Apply VDD and the 20 uA IREF, keep the photodiode dark, hold TEST and START
    low and RST_N low for at least two clock cycles with CLK running, then raise RST_N.
    Wait at least 20 us with TEST low, so the offset loop has nulled. The test-entry
    testbench powers a dark part, raises TEST at 20 us and passes the sequence at every
    corner.
-2. Raise TEST and wait 2 us. By then the DAC's full scale is within 0.5 % of a copy
-   held on (row dac_start), and the test sink and the held loop have settled.
-3. Threshold sweep. Step VTH from VDD - 0.65 V to VDD - 0.15 V in steps of 2 mV
-   (251 steps); the outputs' levels at the four codes lie between VDD - 0.60 V and
-   VDD - 0.19 V over the corners (testmode bench, CI run of commit bc7fe19). At each step let VTH settle, pulse
-   START for one clock cycle and wait for DONE. A sequence holds each code four cycles,
-   strobes the comparators for one cycle and samples them one cycle later, so DONE
-   rises about 25 cycles (0.5 us at 50 MHz) after START. Read RESULT[7:0]. TEST stays
-   high for the whole sweep, about 125 us at 0.5 us a step.
-4. Levels. RESULT[2k] is CMPP and RESULT[2k+1] is CMPN at step k (codes 0, 5, 10, 15).
-   Each decision is 1 while VTH is below that output's level and 0 above it; take the
-   midpoint of the two VTH steps between which it flips as the DC level of that output
-   at that code. A decision that flips more than once, or upwards, fails the part.
+2. Read. A read at a threshold V runs as follows.
+
+   a. With TEST low, set VTH to V and wait at least 20 us, and until VTH has settled
+      within 1 mV. The loop nulls again during this wait.
+   b. Raise TEST and wait 2 us. By then the DAC's full scale is within 0.5 % of a copy
+      held on (row dac_start), and the test sink has settled.
+   c. Pulse START for one clock cycle, wait for DONE (about 25 cycles, 0.5 us at
+      50 MHz) and read RESULT[7:0]. Then drop TEST for the next read.
+
+   RESULT[2k] is CMPP and RESULT[2k+1] is CMPN at step k (codes 0, 5, 10 and 15). A
+   decision is 1 when that output lies above V at that code. TEST is high for about
+   2.5 us in each read.
+3. Search. Each of the eight decisions gets a bracket, which starts as the window from
+   VDD - 0.64 V to VDD. A read at V moves the low end of a bracket that contains V up
+   to V where the decision is 1, and its high end down to V where it is 0, so one read
+   narrows every bracket that holds V. The next read goes to the middle of the widest
+   bracket, and the search ends when no bracket is wider than 5 mV. Each level is the
+   middle of its bracket, within 2.5 mV. For example, at the typical corner (1.8 V)
+   the first read at 1.48 V returns 0 1 0 1 1 0 1 0 (RESULT[0] first), which leaves
+   four brackets from 1.16 to 1.48 V and four from 1.48 to 1.80 V. The search takes
+   27 to 39 reads (tester bench, below), about 1 ms at 25 us a read.
+4. Checks. The part fails when a decision contradicts an earlier read (a 1 at or above
+   a threshold that read 0, or a 0 at or below one that read 1), or when a bracket
+   ends at an edge of the window.
 5. Transimpedance. The test-mode transimpedance is the least-squares slope of
    OUTP - OUTN against the DAC current (-75, -25, +25, +75 uA), which is
    (-75 y0 - 25 y5 + 25 y10 + 75 y15) / 12500 uA^2 with y the differential levels in
-   volts. It tracks the AC transimpedance at 10 MHz within 3.5 % over the corners and
-   within 6.7 % under fixed-seed mismatch (testmode rows, CI run of commit bc7fe19; the
-   specification allows 10 %).
-6. Limits. A part passes when the decisions flip once each, PASS was 1 at the null's
-   threshold (below), and the test-mode transimpedance lies between 2.2 kOhm and
-   4.9 kOhm. The lower limit is the specification's 66 dBOhm (2.0 kOhm) at 10 MHz
-   raised by the 10 % allowed between the test-mode and the AC transimpedance; the upper
-   one is the highest AC value over the corners (4.47 kOhm, ss_cold) raised by the same
-   10 %. Over a 300 us hold the null drifts by at most 0.73 % of the span between codes
-   15 and 0 (hold bench, ff_hot; both figures from the CI run of commit bc7fe19), so a sweep of up to 300 us reads the levels to better
-   than 1 % of the span; a longer sweep drops TEST for 20 us to null again.
+   volts. A comparator's offset moves its four levels alike and drops out of the slope.
+   In six fixed-seed samples at ff_hot and ss_cold the slope found by the search lies
+   within 5.5 % of the same receiver's AC transimpedance at 10 MHz (rows
+   tester_transimpedance and tester_pass, ``signoff sim signoff/soatia.toml tester``
+   on commit 4755836). The testmode bench, which averages the outputs themselves,
+   gives 0.6 to 3.8 % over the five corners and at most 6.9 % in 20 samples at tt
+   (``signoff sim signoff/soatia.toml testmode --corner CORNER``, same commit). The
+   specification allows 10 %.
+6. Go/no-go. PASS needs OUTP below VTH at codes 0 and 5 and above it at 10 and 15, and
+   OUTN the other way round. The go/no-go threshold is the middle of the window between
+   the higher of the levels OUTP(5) and OUTN(10) and the lower of OUTP(10) and OUTN(5),
+   all from step 3. One read at that threshold must end with DONE and PASS high. At the
+   typical corner the window runs from 1.41 to 1.50 V, and the threshold is 1.45 V.
+7. Limits. A part passes when steps 4 and 6 pass and the test-mode transimpedance lies
+   between 2.2 kOhm and 5.5 kOhm. The lower limit is the specification's 66 dBOhm
+   (2.0 kOhm) at 10 MHz raised by the 10 % allowed between the test-mode and the AC
+   transimpedance. The upper one is the highest AC value over the corners
+   (5.03 kOhm, ss_cold, testmode bench on the same commit) raised by the same 10 %.
 
-A single go/no-go run sets VTH to the output common mode measured at rest on the same
-part (TEST low, dark), then follows steps 2 and 3 once and reads PASS. PASS is 1 when
-OUTP reads 0, 0, 1, 1 and OUTN reads 1, 1, 0, 0 over the four codes. If TEST falls
-during a run, the sequencer stops with PASS = 0, and the loop resumes from its held
-state.
+The window of step 3 reaches above the range over which the comparators are shown to
+decide 5 mV (VTH in the operating conditions). It has to, because OUTP at code 15 sits
+0.06 V below the supply at ss_cold (1.56 V at 1.62 V, testmode bench on commit
+4755836). In the tester bench the comparators read that level with no contradicting
+read.
+
+The tester testbench (``tester``) runs steps 2 to 6 on one receiver, with the
+comparators and every other block as transistors, at ff_hot and ss_cold with
+fixed-seed mismatch. It first takes the AC transimpedance of that receiver at 10 MHz
+with TEST low, and then runs the search dark from the nulled operating point, with the
+full 20 us of TEST low before each read and VTH driven through 1 kohm onto 100 pF.
+Note that it drives the codes and STROBE from bench sources with the sequencer's timing
+(four cycles at each code, STROBE for one cycle, the decisions taken a cycle later)
+rather than co-simulating the RTL, and forms PASS from the decisions as the sequencer
+does. With the RTL co-simulated, the 50 MHz clock edges made each read about half as
+long again. The RTL's own sequence runs in the whole, test-entry and seq_cosim
+benches. The testbench does not run step 1 (the test-entry bench does), a slow tester
+source, comparator noise or the limits of step 7. Without mismatch a run costs 1.9 CPU-minutes at ff_hot
+(28 reads), 2.4 at ss_cold (38 reads) and 2.8 at tt (37 reads), and the six samples of
+the rows take 11.5 CPU-minutes together.
