@@ -1,4 +1,4 @@
-* Soatia hold: TEST held over a tester VTH sweep, drift of OUTP - OUTN at a fixed code
+* Soatia hold: TEST held for 300 us, drift of OUTP - OUTN at a fixed code
 .include ../design/soatia_afe.spice
 .param vdd=1.8
 
@@ -12,7 +12,7 @@ cload_n outn 0 150f
 
 * Dark receiver nulled at the operating point. TEST rises at 50 ns, code 15 sets the
 * top of the span, then code 0, where the sequencer rests between runs, is held for
-* 300 us, the length of a 450-step sweep.
+* 300 us, far longer than the 2.5 us that one read of the tester procedure holds it.
 vtest test 0 pwl(0 0 50n 0 50.1n {vdd})
 vcode d0 0 pwl(0 0 1u 0 1.0001u {vdd} 3u {vdd} 3.0001u 0)
 

@@ -27,7 +27,7 @@ print zt_ac_ohm
 * Dark for the test run, as on the tester. The transient starts from its own
 * operating point, and the run keeps this receiver's mismatch draw.
 alter ipd dc = 0
-save v(outp) v(outn)
+save v(outp) v(outn) v(xafe.xfront.xpostamp.sa) v(xafe.xfront.xpostamp.sb)
 
 * Steps of up to 20 ns keep the run short. The trapezoidal rule rings by about 2 mV
 * from point to point at that step, so the transient integrates with Gear.
@@ -44,6 +44,12 @@ meas tran p0 avg v(outp) from=2.2u to=2.3u
 meas tran p5 avg v(outp) from=2.4u to=2.5u
 meas tran p10 avg v(outp) from=2.6u to=2.7u
 meas tran p15 avg v(outp) from=2.8u to=2.9u
+
+* post-amplifier tails at the end codes
+meas tran tail_a_code0_v avg v(xafe.xfront.xpostamp.sa) from=2.2u to=2.3u
+meas tran tail_b_code0_v avg v(xafe.xfront.xpostamp.sb) from=2.2u to=2.3u
+meas tran tail_a_code15_v avg v(xafe.xfront.xpostamp.sa) from=2.8u to=2.9u
+meas tran tail_b_code15_v avg v(xafe.xfront.xpostamp.sb) from=2.8u to=2.9u
 
 * least-squares slope against the DAC current, codes at -75 -25 25 75 uA about their mean
 let zt_test_ohm = (-75 * y0 - 25 * y5 + 25 * y10 + 75 * y15) / 12500 * 1e6
