@@ -59,9 +59,11 @@ extracted and the other blocks on their schematics, unless a line names another 
      - The DAC unit's V_SD moves from 0.68 to 1.30 V over corners, moving the LSB.
      - costs margin
      - Cascoded unit sources and a cascoded reference.
-     - testmode printing dac_full_scale_ua
+     - test_dac_dc at every corner, the DAC fed by the bias block (rows dac_lsb,
+       dac_compliance); testmode printed the full scale of a separate DAC copy until that
+       copy was dropped so that the bench holds one receiver
      - DAC full scale 149 to 152 uA over the corners, 147 to 155 uA over 20 mismatch
-       samples
+       samples (testmode, CI run of commit d715c16)
    * - R6
      - No fixed VTH passes the whole bench at every corner.
      - blocks function_corners
