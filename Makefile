@@ -92,7 +92,7 @@ levels: build
 # too long for CI, so the design notes keep the figures
 runs: build
 	rm -rf build/runs
-	status=0; for bench in eye_run72 eye_prbs15; do for corner in tt ss_hot; do \
+	status=0; for bench in eye_run72 eye_prbs15; do for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  signoff sim signoff/soatia.toml $$bench --corner $$corner --samples 0 --out build/runs/$$bench-$$corner || status=1; \
 	done; done; exit $$status
 

@@ -219,3 +219,104 @@ extracted and the other blocks on their schematics, unless a line names another 
      - every comparator and DAC row met at every corner: offset 9.4 mV at worst
        (ff_cold), delay 2.4 ns at worst (ss_hot), DAC step -0.5 to +1.0 %; finger ratio
        0.001 % at tt
+Revision 3
+----------
+
+The plan's revision 3 (a quieter input and the benches that read settled figures) was
+read by one reviewer with no part in it, by hand (R17 to R21; R19 and R20 concern the
+power-down mode and the received-power monitor, which are not built yet). A read of the
+netlists and results of the landed circuit added D1 to D5. The "Now" column gives
+figures from the CI run named in the README, extracted core, unless a line names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Now
+   * - R17
+     - With the lift off the sink the dark null is 10 to 20 uA, and the start aid, which
+       pushed 30 uA into VSINK until the sink carried 0.8 I0, would hold the sink near
+       I0 and close the 10 uA eye.
+     - blocks eye_10ua, function, test_entry
+     - The aid compares six sink units with a quarter of one I_s unit and lets go at
+       half of I_s.
+     - eye printing dark_aid_10ua_min_v; test_entry at every corner
+     - @R17@
+   * - R18
+     - With identical lifts and no sink on RIN, a part with a negative offset cannot
+       null, since an NMOS sink cannot source.
+     - blocks loop_residual_mismatch
+     - A standing current I_s of 10 uA (one sink unit on VI0) on RIN, matched in the
+       main sink, from the L = 8 reference mirrors.
+     - loop_residual_mismatch (20 samples, printing sink_ua); loop at 5 uA; vddstep with
+       supply_step_core
+     - @R18@
+   * - R19
+     - The resistive lift is a path that a power-down cannot turn off.
+     - blocks the power-down row
+     - An NMOS switch at the VSS end of each lift, with the power-down mode.
+     - not built yet; the power-down mode is not part of this revision of the design
+     - open
+   * - R20
+     - A received-power monitor copying the sink would read I_s and the null's offset,
+       and read high where the sink leaves saturation.
+     - blocks the monitor rows
+     - Subtract a copy of I_s, cut the offset, let the copy's drain follow V_IN.
+     - not built yet; the monitor is not part of this revision of the design
+     - open
+   * - R21
+     - 100 CPU-minutes cannot hold for a CI run with the new benches.
+     - blocks the CI budget
+     - Budget of 120 CPU-minutes; a table of CPU-minutes a bench in the design notes;
+       the light step run in the startup deck's style.
+     - ``time bash .ci/run`` on a clean clone; table in the design notes ("CPU cost of a
+       CI run")
+     - @R21@
+   * - D1
+     - The loop only slews up: after a fall in mean light from 500 to 5 uA only MN4
+       (about 0.4 uA) pulls VSINK down, and OUT stays railed for about 27 us.
+     - blocks recovery from a light step
+     - A down boost, the mirror image of the up one, sinks 30 uA from VSINK; TEST turns
+       it off with the loop amplifier.
+     - lightstep bench and project row light_step_recovery at every corner
+     - @D1@
+   * - D2
+     - The eye bench reads the 1 mA eye before the loop has nulled.
+     - false result (the specification's runs start at the operating point)
+     - The eye bench prints the mean differential over the measured patterns, and the
+       eye_settled bench places VSINK at the null before it measures.
+     - eye printing mean_diff_1ma_mv; eye_settled with project rows eye_settled_1ma,
+       eye_settled_cm_shift and eye_settled_mean_diff at every corner
+     - @D2@
+   * - D3
+     - testmode_mismatch took the slope, the AC value and the DAC current from three
+       receivers with their own mismatch draws.
+     - false result
+     - One receiver per run: the AC value with TEST low, then the test transient.
+     - testmode_corners and testmode_mismatch (20 samples)
+     - @D3@
+   * - D4
+     - The tester procedure stepped VTH every 0.5 us, far below a tester's settling
+       time, and took the go/no-go VTH from OUTP and OUTN, which no tester reaches.
+     - blocks production test
+     - VTH moves only while TEST is low, every read starts from a fresh null, the levels
+       come from a bracket search on the comparators' decisions, and the go/no-go VTH
+       sits between the levels they found.
+     - tester bench with project rows tester_transimpedance and tester_pass at ff_hot and
+       ss_cold, three fixed-seed samples each
+     - @D4@
+   * - D5
+     - The slew boost starts from a 20 ns average, which a 15-bit run at 1 mA nearly
+       reaches.
+     - costs margin
+     - A second detector behind a 1 us filter must agree before either boost acts; the
+       fast detector still stops it.
+     - eye printing slow_up_1ma_max_v and slow_dn_1ma_max_v; eye_run72 and eye_prbs15
+       (``make runs``, outside CI) at 300 uA and 1 mA
+     - @D5@
