@@ -969,3 +969,26 @@ PRBS15 runs). The eye after 72 ones reads 94.8 % at 300 uA and 93.8 % at 1 mA, a
 95.5 and 95.1 % before, and after the PRBS15 runs 96.5 and 95.2 %, against 96.7 and
 95.5 %. The mean differential over a piece of PRBS15 follows the ones and zeros that
 the piece holds, so the benches print it but it says little about the loop.
+
+Crossings after revision 3
+--------------------------
+
+The benches that the lift and the new boost touch ran once more, outside CI, at the ten
+crossing corners of "Crossings of the ranges" (``signoff sim CONFIG BENCH --corner
+CORNER --samples 0`` from a scratch configuration that includes signoff/soatia.toml,
+extracted core): loop at 5 and 500 uA, noise, startup, lightstep and ac, 60 runs.
+
+The first lightstep round failed at four hot crossings (typical transistors at 1.62 V,
+slow transistors with low R, fast ones with high R, fast transistors at 1.62 V, all at
+85 C). The down boost let go at a third of its start, about 100 mV below zero, and the
+dark loop, slowest there, was still 37 mV short 10 us after the fall in light, which
+closed the 10 uA eye. The down detector now lets go at two thirds of balance as the old
+up one did (MBK3 three units against MBK4 twenty-one), while the up detector keeps its
+third, since the up boost's overshoot grows with the sink's gm at 500 uA. After the
+change the eye is 83.5 to 92.0 % open 10 us after either step at all ten crossings, with
+the output 12.7 mV short at worst (slow transistors, low R, 85 C).
+
+The other figures at the crossings: input noise 86.8 to 116.5 nA (slow transistors, low
+R, 85 C, against the 120 nA row), start-up 6.2 to 8.5 us (slow and cold at 1.98 V), loop
+cutoff 85 to 159 kHz and phase margin 74.3 degrees or more, peaking 0.41 dB at most,
+transimpedance 69.2 dBOhm or more, bandwidth 1034 MHz or more.
