@@ -231,6 +231,16 @@ proc guard_ring {name kind box_um} {
     grow_extent [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
 }
 
+# One generated row of count segments, its bounding box and its segment pitch
+proc res_row {device w l count} {
+    set cell [generate $device w $w l $l nx $count guard 1 viagl 100 viagr 100]
+    set single [generate $device w $w l $l nx 1 guard 1]
+    lassign [cell_bbox $cell] bx0 by0 bx1 by1
+    lassign [cell_bbox $single] sx0 - sx1 -
+    set pitch [expr {($bx1 - $bx0 - ($sx1 - $sx0)) / ($count - 1)}]
+    return [list $cell $bx0 $by0 $bx1 $by1 $pitch]
+}
+
 # A row of resistor segments in res_order. near and far list, for each
 # segment index, its net at the near end (toward the channel) and the far end.
 # Segments of one net on the far side are joined there; near-side nets go
@@ -239,11 +249,7 @@ proc guard_ring {name kind box_um} {
 proc res_array {prefix device w l near far side x0 y0 labels} {
     global res_order track_w track_space
     set count [llength $res_order]
-    set cell [generate $device w $w l $l nx $count guard 1 viagl 100 viagr 100]
-    set single [generate $device w $w l $l nx 1 guard 1]
-    lassign [cell_bbox $cell] bx0 by0 bx1 by1
-    lassign [cell_bbox $single] sx0 - sx1 -
-    set pitch [expr {($bx1 - $bx0 - ($sx1 - $sx0)) / ($count - 1)}]
+    lassign [res_row $device $w $l $count] cell bx0 by0 bx1 by1 pitch
     set half_pad [expr {min($w, 1.0) / 2.0}]
 
     set track_pitch [expr {$track_w + $track_space}]
@@ -336,11 +342,7 @@ proc res_array {prefix device w l near far side x0 y0 labels} {
 proc res_chain {prefix device w l chains tie x0 y0 shared_top} {
     global lift_order tracks track_w track_space
     set count [llength $lift_order]
-    set cell [generate $device w $w l $l nx $count guard 1 viagl 100 viagr 100]
-    set single [generate $device w $w l $l nx 1 guard 1]
-    lassign [cell_bbox $cell] bx0 by0 bx1 by1
-    lassign [cell_bbox $single] sx0 - sx1 -
-    set pitch [expr {($bx1 - $bx0 - ($sx1 - $sx0)) / ($count - 1)}]
+    lassign [res_row $device $w $l $count] cell bx0 by0 bx1 by1 pitch
     set half_pad [expr {min($w, 1.0) / 2.0}]
     set track_pitch [expr {$track_w + $track_space}]
 
