@@ -3,6 +3,7 @@
 .include ../build/stim/lightstep_up.spice
 .include ../build/stim/lightstep_down.spice
 .param vdd=1.8
+.options klu
 
 vdd VDD 0 {vdd}
 xrx VDD 0 IN OUTP OUTN rx_idle

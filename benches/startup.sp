@@ -1,6 +1,7 @@
 * Soatia startup: supply ramp with 500 uA mean photocurrent, time to a settled output
 .include ../design/soatia_afe.spice
 .param vdd=1.8 iavg=500u
+.options klu
 
 vdd VDD 0 pwl(0 0 1u {vdd})
 iref VDD iref 20u

@@ -1,6 +1,7 @@
 * Soatia tester: the production test procedure through the comparators, a fresh null before every read
 .include ../design/soatia_afe.spice
 .param vdd=1.8 iavg=5u
+.options klu
 
 vdd VDD 0 {vdd}
 iref VDD iref 20u

@@ -1,6 +1,7 @@
 * Soatia vddstep: a supply step in data mode, OUT against ROUT and the differential output
 .include rx_idle.spice
 .param vdd=1.8 iavg=5u step=50m
+.options klu
 
 * 50 mV step with a 1 ns edge, after the operating point has settled
 vdd VDD 0 pwl(0 {vdd} 100n {vdd} 101n {vdd + step})

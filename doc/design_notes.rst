@@ -811,34 +811,54 @@ run was not timed here.
 Bench                Runs  s a run      CPU-min      s a run      CPU-min
                            before       before       after        after
 ===================  ====  ===========  ===========  ===========  ===========
-eye                     5        382         31.9          121         10.1
-testmode               30         54         27.0           54         27.0
+eye                     5        382         31.8          121         10.1
+testmode               30         54         27.0            5          2.5
 whole                   5        307         25.6           49          4.1
-model                  10        141         23.6          141         23.6
-test_entry              5        157         13.1           26          2.1
+model                  10        141         23.5          141         23.5
+test_entry              5        157         13.1           26          2.2
 thd                     5         79          6.6           12          1.0
-loop                   30         10          4.8           10          4.8
-startup                 5         55          4.6           55          4.6
-strongarm_offset       80        1.7          2.2          1.7          2.2
+loop                   30         10          5.0           10          5.0
+startup                 5         55          4.6           24          2.0
+strongarm_offset       80        1.7          2.3          1.7          2.3
 ac                     11         10          1.8           10          1.8
-vddstep                 5         19          1.6           19          1.6
-flow                    1         87          1.5           87          1.5
-test_dac_dc            15          5          1.3            5          1.3
+vddstep                 5         19          1.6           13          1.1
+flow                    1         87          1.4           87          1.4
+test_dac_dc            15          5          1.2            5          1.2
 hold                    5         12          1.0           12          1.0
 tia_loop                5          9          0.8            9          0.8
-strongarm_decide       10        4.5          0.7          4.5          0.7
+strongarm_decide       10        4.5          0.8          4.5          0.8
 the other eight        30     1 to 17         1.8      1 to 17          1.8
 eye_settled (new)       5          -            -          176         14.7
-Total                                       150                    105
+tester (new)            6          -            -           80          8.0
+lightstep (new)         5          -            -           37          3.1
+Total                                       150                     88
 ===================  ====  ===========  ===========  ===========  ===========
 
 The other eight are noise, supply, strongarm_cin, test_dac_off, test_dac_enable,
 fingers, seq_cosim and logic (with its fault). The build, pytest (about 25 s) and the
 drawn core's own configuration were not timed here.
-testmode, model, loop, startup and vddstep belong to other work and were not changed.
+testmode (one receiver a run, see the test-mode notes), tester, lightstep, startup and
+vddstep were timed later, on the design with the lift, testmode at tt, tester,
+lightstep and startup at ff_hot and vddstep at ss_cold. tester, lightstep, startup and vddstep run on KLU,
+with every figure equal to four digits or more against the default solver in the same
+runs.
 The model's ten runs are its five corners and the five of the postamp_load_parallel
 fault, and testmode's thirty are five corners, twenty samples and the five corners of
 dac_bias_double.
+
+The table, at tt speed, falls well short of what a whole run costs, because the slow
+corners run longer and the faults rerun their benches beside the others. The first
+clean-clone CI run with every bench of this revision (commit 45a7434) took 7106 s of
+user and 118 s of system time, 120.4 CPU-minutes, in 22.6 minutes on 8 cores. KLU was
+then added to the tester, light-step, start-up and supply-step decks; the CI run named
+in the README gives the total after that.
+
+The model's held DC sweep was tried on KLU too, and cost 6 % less at tt with the same
+figures, but in that CI run the planted post-amplifier fault made the sweep's operating
+point fall back to a transient one at ff_cold, so the model refused to run and the fault
+went uncaught. The sweep is back on the default solver, where the same patched copy runs
+and model_transimpedance reads 64.8 dBOhm at ff_cold (``signoff sim signoff/soatia.toml
+model --corner ff_cold`` on a patched copy).
 
 Four changes made the cuts, each checked against the bench as it was at tt and at
 ss_hot. The changed decks ran as copies with absolute include paths from a scratch

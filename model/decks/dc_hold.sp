@@ -1,8 +1,6 @@
 * Soatia model: DC transfer with the offset-loop sink held at its operating point
 .param iavg=5u sink_current=@sink_current@ sink_voltage=@sink_voltage@
 
-.options klu
-
 vdd VDD 0 {vdd}
 iref VDD iref 20u
 vth vth 0 {vdd/2}
