@@ -155,151 +155,9 @@ slow (1 us) average of the output far from zero moves the integrator at 30 uA in
 direction, so a run of identical bits does not start it, and the loop recovers from a
 step of the mean light between 5 and 500 uA within 10 us. From power-up with 500 uA
 of light the outputs settle within 10 us at every corner. A dark part is still short
-of its null when the tester raises TEST at 20 us, by 7.3 mV at tt and 13.7 mV at ss_hot
-(single test_entry runs), because the loop is slowest with the sink near I_s. That
+of its null when the tester raises TEST at 20 us, by 3.4 mV (ff_cold) to 13.1 mV
+(ss_hot) and 7.5 mV at tt (test_entry bench, CI run of commit 45a7434), because the loop is slowest with the sink near I_s. That
 offset moves every code alike, so it leaves the test-mode slope as it is.
-
-
-Electrical characteristics.
-
-Block diagram
--------------
-
-::
-
-               VDD (photodiode cathode)
-                |
-              [PD 250 fF]          test_dac (4 b, 10 uA LSB, cascoded, on in TEST)
-                |                      |
-      IN -------+----------------------+---------------+
-                |                                      |
-           +----v--------------+          offset_loop sink: I_s + integrated correction
-           | tia_core   main   |--OUT--------------+     (held in TEST, plus a 75 uA test sink)
-           | cascode, Rf, lift |                   v                      ^
-           |   replica + 250 fF|--ROUT--[RC]--> [postamp] --OUTP/OUTN--+--+ RC, OTA, 59 pF
-           +-------------------+                     150 fF each      +--> strongarm x2 vs VTH
-                 RIN <--- offset_loop I_s sink
-      bias: 20 uA IREF -> VCAS, VBP, tails, VI0, test sink, DAC bias    soatia_seq: code, STROBE, RESULT, PASS
-
-Pins
-----
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - Direction
-     - Function
-   * - VDD, VSS
-     - supply
-     - 1.62 to 1.98 V
-   * - IN
-     - in
-     - photodiode anode; photocurrent flows into IN
-   * - IREF
-     - in
-     - 20 uA from the bench into an NMOS diode
-   * - OUTP, OUTN
-     - out
-     - differential output, OUTP - OUTN rises with light, 150 fF load each
-   * - TEST
-     - in
-     - 1 holds the offset loop and turns on the DAC, the comparators and their biases
-   * - D0 to D3
-     - in
-     - DAC code, binary, D0 = 10 uA
-   * - STROBE
-     - in
-     - comparator clock, decisions on the rising edge, only while TEST is 1
-   * - VTH
-     - in
-     - tester threshold for both comparators
-   * - CMPP, CMPN
-     - out
-     - 1 when OUTP > VTH and when OUTN > VTH
-
-The sequencer ``soatia_seq`` runs from the 50 MHz tester clock.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Function
-   * - CLK, RST_N
-     - in
-     - tester clock, asynchronous active-low reset
-   * - START
-     - in
-     - a rising edge while TEST is 1 starts a sequence
-   * - TEST
-     - in
-     - the same tester pin as the front end's TEST
-   * - CMPP, CMPN
-     - in
-     - comparator decisions
-   * - CODE[3:0], STROBE
-     - out
-     - to D0..D3 and STROBE of the front end
-   * - DONE, PASS
-     - out
-     - sequence finished, and both outputs crossed VTH cleanly
-   * - RESULT[7:0]
-     - out
-     - RESULT[2k] is CMPP and RESULT[2k+1] is CMPN at step k
-
-
-Operating conditions
---------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Condition
-     - Range
-     - Note
-   * - Supply VDD
-     - 1.62 to 1.98 V
-     - all corners; a 50 mV step in 1 ns is the supply-rejection case
-   * - Temperature
-     - -40 to 85 C
-     - slow corners at 1.62 V, fast at 1.98 V, both temperature ends
-   * - Reference current IREF
-     - 20 uA
-     - into IREF from a current source to VDD
-   * - Photodiode
-     - 250 fF, cathode to VDD, anode to IN
-     - its shot noise is not in the noise figures
-   * - Signal photocurrent
-     - 10 uA to 1 mA peak-to-peak, 622.08 Mb/s NRZ
-     - 100 ps edges, 2^7-1 PRBS in the eye benches
-   * - Mean photocurrent
-     - dark to 500 uA
-     - the offset loop's figures hold at 5 uA and 500 uA
-   * - Load on OUTP and OUTN
-     - 150 fF each
-     - the limiting amplifier's input
-   * - Tester threshold VTH
-     - VDD - 0.62 V to VDD - 0.16 V
-     - the range over which the comparators are shown to decide 5 mV
-   * - Tester clock CLK
-     - 50 MHz
-     - the sequencer's clock; logic levels are VSS and VDD
-
-Normal operation
-----------------
-
-The TIA's output and its replica's rest at V_GS(M1) + I0 R_f, about 1.10 V at the
-typical corner, where I0 = 120 uA flows through each 3 kohm feedback resistor into a
-sink. A PMOS source beside each load resistor carries about 1 mA of M1's current. The
-post-amplifier compares the main output with the replica, low-pass filtered at 4 MHz,
-and its outputs rest 0.33 to 0.41 V below the supply. The offset loop filters OUTP and
-OUTN at about 3.5 MHz, integrates their difference on 59 pF and drives the main sink,
-so the mean photocurrent is removed at IN and OUTP - OUTN rests at zero. Its low cutoff
-stays between 51 and 171 kHz over the corners at 5 uA and 500 uA of mean light. From
-power-up with 500 uA of light the outputs settle within 7.5 us at every corner, and a
-dark part nulls well inside the 20 us that the tester waits (CI run of commit
-bc7fe19).
 
 
 Electrical characteristics
@@ -963,9 +821,9 @@ each code.
 The tester sees the outputs only through the comparators, so it finds the DC level of
 each output at each code by moving VTH between sequences. We keep TEST high for no
 longer than one sequence. A tester's DC source needs tens of microseconds or more to
-settle after a step, and the held null drifts while TEST is high (by up to 0.73 % of the
+settle after a step, and the held null drifts while TEST is high (by up to 0.18 % of the
 span between codes 15 and 0 over 300 us at ff_hot, hold bench, CI run of commit
-bc7fe19). VTH is therefore moved only while TEST is low, and every read starts from a
+45a7434). VTH is therefore moved only while TEST is low, and every read starts from a
 fresh null.
 
 1. Power-up. Apply VDD and the 20 uA IREF, keep the photodiode dark, hold TEST and START
@@ -993,7 +851,8 @@ fresh null.
    middle of its bracket, within 2.5 mV. For example, at the typical corner (1.8 V)
    the first read at 1.48 V returns 0 1 0 1 1 0 1 0 (RESULT[0] first), which leaves
    four brackets from 1.16 to 1.48 V and four from 1.48 to 1.80 V. The search takes
-   27 to 39 reads (tester bench, below), about 1 ms at 25 us a read.
+   25 to 31 reads in the tester bench's six samples (below), under 1 ms at 25 us a
+   read.
 4. Checks. The part fails when a decision contradicts an earlier read (a 1 at or above
    a threshold that read 0, or a 0 at or below one that read 1), or when a bracket
    ends at an edge of the window.
@@ -1002,28 +861,26 @@ fresh null.
    (-75 y0 - 25 y5 + 25 y10 + 75 y15) / 12500 uA^2 with y the differential levels in
    volts. A comparator's offset moves its four levels alike and drops out of the slope.
    In six fixed-seed samples at ff_hot and ss_cold the slope found by the search lies
-   within 5.5 % of the same receiver's AC transimpedance at 10 MHz (rows
-   tester_transimpedance and tester_pass, ``signoff sim signoff/soatia.toml tester``
-   on commit 4755836). The testmode bench, which averages the outputs themselves,
-   gives 0.6 to 3.8 % over the five corners and at most 6.9 % in 20 samples at tt
-   (``signoff sim signoff/soatia.toml testmode --corner CORNER``, same commit). The
-   specification allows 10 %.
+   within 3.9 % of the same receiver's AC transimpedance at 10 MHz (rows
+   tester_transimpedance and tester_pass, CI run of commit 45a7434). The testmode
+   bench, which averages the outputs themselves, gives 0.26 to 2.09 % over the five
+   corners and at most 4.2 % in 20 samples at tt (same run). The specification allows
+   10 %.
 6. Go/no-go. PASS needs OUTP below VTH at codes 0 and 5 and above it at 10 and 15, and
    OUTN the other way round. The go/no-go threshold is the middle of the window between
    the higher of the levels OUTP(5) and OUTN(10) and the lower of OUTP(10) and OUTN(5),
    all from step 3. One read at that threshold must end with DONE and PASS high. At the
    typical corner the window runs from 1.41 to 1.50 V, and the threshold is 1.45 V.
 7. Limits. A part passes when steps 4 and 6 pass and the test-mode transimpedance lies
-   between 2.2 kOhm and 5.5 kOhm. The lower limit is the specification's 66 dBOhm
+   between 2.2 kOhm and 4.8 kOhm. The lower limit is the specification's 66 dBOhm
    (2.0 kOhm) at 10 MHz raised by the 10 % allowed between the test-mode and the AC
    transimpedance. The upper one is the highest AC value over the corners
-   (5.03 kOhm, ss_cold, testmode bench on the same commit) raised by the same 10 %.
+   (4.39 kOhm, ss_cold, testmode bench in the same run) raised by the same 10 %.
 
 The window of step 3 reaches above the range over which the comparators are shown to
-decide 5 mV (VTH in the operating conditions). It has to, because OUTP at code 15 sits
-0.06 V below the supply at ss_cold (1.56 V at 1.62 V, testmode bench on commit
-4755836). In the tester bench the comparators read that level with no contradicting
-read.
+decide 5 mV (VTH in the operating conditions), but the levels themselves lie inside it.
+Over the corners and codes OUTP and OUTN run from VDD - 0.59 V (code 0, ss_hot) to
+VDD - 0.20 V (code 15, ff_cold), testmode bench on the same run.
 
 The tester testbench (``tester``) runs steps 2 to 6 on one receiver, with the
 comparators and every other block as transistors, at ff_hot and ss_cold with
@@ -1036,6 +893,5 @@ rather than co-simulating the RTL, and forms PASS from the decisions as the sequ
 does. With the RTL co-simulated, the 50 MHz clock edges made each read about half as
 long again. The RTL's own sequence runs in the whole, test-entry and seq_cosim
 benches. The testbench does not run step 1 (the test-entry bench does), a slow tester
-source, comparator noise or the limits of step 7. Without mismatch a run costs 1.9 CPU-minutes at ff_hot
-(28 reads), 2.4 at ss_cold (38 reads) and 2.8 at tt (37 reads), and the six samples of
-the rows take 11.5 CPU-minutes together.
+source, comparator noise or the limits of step 7. Without mismatch a run costs about 1.1 CPU-minutes at
+ff_hot (26 reads, ``signoff sim signoff/soatia.toml tester --corner ff_hot --samples 0``).

@@ -755,7 +755,8 @@ reaches half of I_s, 5 uA, below the null of every part in the 20-sample run.
 Below I_s the sink is deep in weak inversion, and the loop's crossover at dark is only
 about 10 kHz. The aid hands over at half of I_s, and what is left settles with a time
 constant of 10 to 20 us. At the tester's 20 us the dark differential still reads
-7.5 mV at tt, 13.1 mV at ss_hot and 7.9 mV at ff_hot (test_entry, schematic core),
+7.5 mV at tt, 13.1 mV at ss_hot and 3.4 mV at ff_cold (test_entry, CI run of commit
+45a7434),
 where the old aid reached 0.04 mV. The sequence passes at those corners, since the
 slope does not depend on the offset, and the codes 5 and 10 sit 80 mV either side of
 the null. A release nearer to I_s would settle faster, but a part whose null sits below

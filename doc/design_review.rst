@@ -226,8 +226,8 @@ The plan's revision 3 (a quieter input and the benches that read settled figures
 read by one reviewer with no part in it, by hand (R17 to R21; R19 and R20 concern the
 power-down mode and the received-power monitor, which are not built yet). A read of the
 netlists and results of the landed circuit added D1 to D5. The "Now" column gives
-figures from the CI run named in the README, extracted core, unless a line names
-another run.
+figures from the CI run of commit 45a7434 (``.ci/run`` on a clean clone), extracted
+core, unless a line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -246,8 +246,11 @@ another run.
      - blocks eye_10ua, function, test_entry
      - The aid compares six sink units with a quarter of one I_s unit and lets go at
        half of I_s.
-     - eye printing dark_aid_10ua_min_v; test_entry at every corner
-     - @R17@
+     - eye printing dark_aid_10ua_min_v; test_entry at every corner, printing
+       null_diff_mv
+     - dark_aid_10ua_min_v at VDD through the 10 uA eye; eye_10ua 94.6 % or more; test
+       entry passes at every corner, 3.4 mV (ff_cold) to 13.1 mV (ss_hot) short of the
+       null at 20 us
    * - R18
      - With identical lifts and no sink on RIN, a part with a negative offset cannot
        null, since an NMOS sink cannot source.
@@ -256,7 +259,9 @@ another run.
        main sink, from the L = 8 reference mirrors.
      - loop_residual_mismatch (20 samples, printing sink_ua); loop at 5 uA; vddstep with
        supply_step_core
-     - @R18@
+     - worst of 20 samples 0.59 uA against 1 uA; main sink 11.9 to 17.8 uA at the null
+       with 5 uA of light (single 20-sample run); supply_step_core 3.26 mV at worst
+       (ss_cold), met
    * - R19
      - The resistive lift is a path that a power-down cannot turn off.
      - blocks the power-down row
@@ -277,7 +282,8 @@ another run.
        the light step run in the startup deck's style.
      - ``time bash .ci/run`` on a clean clone; table in the design notes ("CPU cost of a
        CI run")
-     - @R21@
+     - 120.4 CPU-minutes for that run, over the 120 of the budget; after KLU in four more
+       decks see the closing figures in the design notes ("CPU cost of a CI run")
    * - D1
      - The loop only slews up: after a fall in mean light from 500 to 5 uA only MN4
        (about 0.4 uA) pulls VSINK down, and OUT stays railed for about 27 us.
@@ -285,7 +291,8 @@ another run.
      - A down boost, the mirror image of the up one, sinks 30 uA from VSINK; TEST turns
        it off with the loop amplifier.
      - lightstep bench and project row light_step_recovery at every corner
-     - @D1@
+     - eye 85.1 % (ss_hot) to 94.1 % open 10 us after each step; 83.5 % or more at the
+       ten crossings (design notes, "Crossings after revision 3")
    * - D2
      - The eye bench reads the 1 mA eye before the loop has nulled.
      - false result (the specification's runs start at the operating point)
@@ -293,14 +300,16 @@ another run.
        eye_settled bench places VSINK at the null before it measures.
      - eye printing mean_diff_1ma_mv; eye_settled with project rows eye_settled_1ma,
        eye_settled_cm_shift and eye_settled_mean_diff at every corner
-     - @D2@
+     - eye bench: mean differential -111 mV at tt over the measured 1 mA patterns;
+       settled: eye_1ma 88.9 % or more, cm_shift 12.3 mV at worst (ss_hot), mean
+       differential within 0.73 mV
    * - D3
      - testmode_mismatch took the slope, the AC value and the DAC current from three
        receivers with their own mismatch draws.
      - false result
      - One receiver per run: the AC value with TEST low, then the test transient.
      - testmode_corners and testmode_mismatch (20 samples)
-     - @D3@
+     - testmode_corners 0.26 to 2.09 %, testmode_mismatch 4.2 % worst of 20
    * - D4
      - The tester procedure stepped VTH every 0.5 us, far below a tester's settling
        time, and took the go/no-go VTH from OUTP and OUTN, which no tester reaches.
@@ -310,7 +319,8 @@ another run.
        sits between the levels they found.
      - tester bench with project rows tester_transimpedance and tester_pass at ff_hot and
        ss_cold, three fixed-seed samples each
-     - @D4@
+     - found slope within 3.9 % of the same receiver's AC value in all six samples,
+       PASS at the go/no-go threshold in all six, no contradicting read
    * - D5
      - The slew boost starts from a 20 ns average, which a 15-bit run at 1 mA nearly
        reaches.
@@ -319,4 +329,6 @@ another run.
        fast detector still stops it.
      - eye printing slow_up_1ma_max_v and slow_dn_1ma_max_v; eye_run72 and eye_prbs15
        (``make runs``, outside CI) at 300 uA and 1 mA
-     - @D5@
+     - slow_up stays below 10 mV through 72 ones and the PRBS15 runs at every corner
+       while the fast detector fires; eye after the run 84.2 % (72 ones, 1 mA, ff_cold)
+       or more (``make runs``, single runs)
