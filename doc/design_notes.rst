@@ -719,12 +719,12 @@ step after a 50 mV supply step reach INN more slowly, and the output differentia
 by 11.8 mV at ss_hot where it moved by 7.6 mV with the smaller C_REF (single vddstep
 runs, schematic core), against 2.3 nA less noise at ff_hot. Noise had the priority.
 
-Single runs (``signoff sim signoff/soatia.toml noise --schematic``):
+Input noise over 1 to 500 MHz with the core extracted (CI run of commit 45a7434):
 
 ==================  =======  ========  =======  ========  =======
                     tt       ss_cold   ss_hot   ff_cold   ff_hot
 ==================  =======  ========  =======  ========  =======
-Input noise (nA)    100.8    88.0      104.7    94.9      114.0
+Input noise (nA)    100.9    88.0      104.9    94.8      113.8
 ==================  =======  ========  =======  ========  =======
 
 At tt the sink and its degeneration make 58.8 nA and the main lift 32.3 nA; the replica's
@@ -734,8 +734,8 @@ prints these four parts (``sink_na``, ``lift_na``, ``sink_replica_na``,
 in the extracted core too, where the devices are renumbered.
 
 The replica's fixed sink shrank from I0 to I_s, so the supply step that moved it by
-1.5 % now moves ROUT by a twelfth as much. ``vddstep`` reads 0.8 to 3.1 mV (ss_cold) on
-the schematic core, against 5.45 mV before, and supply_step_core is met. The lift cost
+1.5 % now moves ROUT by a twelfth as much. ``vddstep`` reads 0.78 to 3.26 mV (ss_cold)
+in the same CI run, against 5.45 mV before, and supply_step_core is met. The lift cost
 0.2 dB of transimpedance (71.46 against 71.65 dBOhm at tt). The loop bump is gone at
 5 uA, since the sink's gm fell with its current, and peaking reads 0.31 to 0.39 dB over
 the corners and at ss_cold with 1.98 V (ac, schematic core).
