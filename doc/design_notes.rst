@@ -851,8 +851,11 @@ The table, at tt speed, falls well short of what a whole run costs, because the 
 corners run longer and the faults rerun their benches beside the others. The first
 clean-clone CI run with every bench of this revision (commit 45a7434) took 7106 s of
 user and 118 s of system time, 120.4 CPU-minutes, in 22.6 minutes on 8 cores. KLU was
-then added to the tester, light-step, start-up and supply-step decks; the CI run named
-in the README gives the total after that.
+then added to the tester, light-step, start-up and supply-step decks. The CI run of
+commit 00572d7 took 5123 s of user and 108 s of system time, 87.2 CPU-minutes, in 17.5
+minutes on 8 cores, against 170 CPU-minutes before this revision. The first run had
+other simulations of ours beside it on the machine, which costs CPU time as well as
+wall time, so the two totals do not measure the KLU change alone.
 
 The model's held DC sweep was tried on KLU too, and cost 6 % less at tt with the same
 figures, but in that CI run the planted post-amplifier fault made the sweep's operating
