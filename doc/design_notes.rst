@@ -772,9 +772,10 @@ filter, and a long run of identical bits at 1 mA came close to its start point.
 
 The boost now has a fast and a slow detector, and each direction needs both. The fast
 detector is the one described in "Start-up slew boost", with a mirror image for the
-down direction (MBU2, MBC2, MBK3 and MBK4), and it lets go at a third of its start
-(MBK1 six units against MBK2 eighteen, where it was three against twenty-one), which
-cuts the undershoot after the boost. The slow detector is the same pair and ratio
+down direction (MBU2, MBC2, MBK3 and MBK4). The up detector starts at a current ratio of
+12 across its pair and now lets go at a ratio of 3 instead of 1.5 (MBK1 six units and
+MBK2 eighteen, where they were three and twenty-one), which cuts the undershoot after
+the boost. The slow detector is the same pair and ratio
 behind a further 400 kohm and 2.45 pF on each side of the 1/3 divider, about 1 us,
 and its outputs slow_up and slow_dn gate a second switch in series with each boost
 path (MBS2 for up, MDN2 for down). A 72-bit run lasts 116 ns, so the slow average
@@ -1004,11 +1005,11 @@ extracted core): loop at 5 and 500 uA, noise, startup, lightstep and ac, 60 runs
 
 The first lightstep round failed at four hot crossings (typical transistors at 1.62 V,
 slow transistors with low R, fast ones with high R, fast transistors at 1.62 V, all at
-85 C). The down boost let go at a third of its start, about 100 mV below zero, and the
+85 C). The down boost let go at a ratio of 3, about 100 mV below zero, and the
 dark loop, slowest there, was still 37 mV short 10 us after the fall in light, which
-closed the 10 uA eye. The down detector now lets go at two thirds of balance as the old
-up one did (MBK3 three units against MBK4 twenty-one), while the up detector keeps its
-third, since the up boost's overshoot grows with the sink's gm at 500 uA. After the
+closed the 10 uA eye. The down detector now lets go at a ratio of 1.5, as the old up
+one did (MBK3 three units and MBK4 twenty-one), while the up detector keeps its ratio
+of 3, since the up boost's overshoot grows with the sink's gm at 500 uA. After the
 change the eye is 83.5 to 92.0 % open 10 us after either step at all ten crossings, with
 the output 12.7 mV short at worst (slow transistors, low R, 85 C).
 
