@@ -6,24 +6,24 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from eyemeas import MeasureError, figure, measure, read_bits, read_wrdata, time_mean  # noqa: E402
+from eyemeas import MeasureError, differential_mean, figure, measure, read_bits, read_wrdata  # noqa: E402
 
 
 def run(folder, windows):
     wave = read_wrdata(os.path.join(folder, "lightstep.dat"))
-    lines = []
+    lines, openings = [], []
     for label, path in windows:
         stimulus = read_bits(path)
-        start, stop = stimulus.window()
         eye, _, _ = measure(wave, stimulus)
-        diff = wave.column("outp") - wave.column("outn")
+        start, stop = stimulus.window()
+        mean, _ = differential_mean(wave.time, wave.column("outp"), wave.column("outn"), start, stop)
+        openings.append(eye.opening_pct)
         lines += [
             figure(f"eye_{label}_pct", eye.opening_pct),
             figure(f"eye_{label}_opening_mv", 1e3 * eye.opening),
-            figure(f"diff_{label}_mean_mv", 1e3 * time_mean(wave.time, diff, start, stop)),
+            figure(f"diff_{label}_mean_mv", 1e3 * mean),
         ]
-    lines.append(figure("eye_worst_pct", min(float(line.split("=")[1]) for line in lines
-                                             if line.startswith("eye_") and "_pct" in line)))
+    lines.append(figure("eye_worst_pct", min(openings)))
     return lines
 
 
