@@ -856,7 +856,10 @@ then added to the tester, light-step, start-up and supply-step decks. The CI run
 commit 00572d7 took 5123 s of user and 108 s of system time, 87.2 CPU-minutes, in 17.5
 minutes on 8 cores, against 170 CPU-minutes before this revision. The first run had
 other simulations of ours beside it on the machine, which costs CPU time as well as
-wall time, so the two totals do not measure the KLU change alone.
+wall time, so the two totals do not measure the KLU change alone. The CI run of commit cb2d64e,
+which changed only the light-step bench's post script, gave every figure of the
+sign-off equal to that run's and took 4799 s of user and 103 s of system time,
+81.7 CPU-minutes, in 15.9 minutes.
 
 The model's held DC sweep was tried on KLU too, and cost 6 % less at tt with the same
 figures, but in that CI run the planted post-amplifier fault made the sweep's operating
