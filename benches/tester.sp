@@ -1,10 +1,11 @@
 * Soatia tester: the production test procedure through the comparators, a fresh null before every read
 .include ../design/soatia_afe.spice
-.param vdd=1.8 iavg=5u
+.param vdd=1.8 iavg=5u iref=20u renull=20u powerup=0 dark_wait=150u
+.param slot={renull + 2.5u} lead={powerup * (dark_wait - renull)}
 .options klu
 
-vdd VDD 0 {vdd}
-iref VDD iref 20u
+vdd VDD 0 dc {vdd} pwl(0 {vdd * (1 - powerup)} 1u {vdd})
+iref VDD iref {iref}
 xafe VDD 0 in iref outp outn test step0 step1 step0 step1 strobe vth cmpp cmpn soatia_afe
 ipd VDD in dc {iavg} ac 1
 cpd in VDD 250f
@@ -12,23 +13,86 @@ cload_p outp 0 150f
 cload_n outn 0 150f
 
 * tester threshold: a DC source through 1 kohm, with 100 pF on the load board
-vvth vth_set 0 {vdd - 0.32}
+vvth vth_set 0 {vdd - 0.38}
 rvth vth_set vth 1k
 cvth vth 0 100p
 
-* One read every 22.5 us. TEST is low for 20 us while VTH settles and the loop nulls,
-* then high for 2 us before the sequence. The sources step the codes and strobe the
-* comparators at the sequencer's times from its START edge at 22 us: four cycles of
-* 20 ns at each code, STROBE for one cycle, the decisions sampled a cycle later.
-* D0 and D2 carry the low bit of the step and D1 and D3 the high bit, as the codes
-* 0, 5, 10 and 15 do.
-vtest test 0 PULSE(0 {vdd} 20u 100p 100p 2.4998u 22.5u)
-vstep0 step0 0 PWL(0 0 22.12u 0 22.1201u {vdd} 22.24u {vdd} 22.2401u 0 22.36u 0 22.3601u {vdd}
-+ 22.48u {vdd} 22.4801u 0 22.5u 0) r=0
-vstep1 step1 0 PWL(0 0 22.24u 0 22.2401u {vdd} 22.48u {vdd} 22.4801u 0 22.5u 0) r=0
-vstrobe strobe 0 PWL(0 0 22.08u 0 22.0801u {vdd} 22.1u {vdd} 22.1001u 0 22.2u 0 22.2001u {vdd}
-+ 22.22u {vdd} 22.2201u 0 22.32u 0 22.3201u {vdd} 22.34u {vdd} 22.3401u 0 22.44u 0
-+ 22.4401u {vdd} 22.46u {vdd} 22.4601u 0 22.5u 0) r=0
+* One read a slot. TEST is low for the re-null time while VTH settles and the loop
+* nulls, then high for 2 us before the sequence. The sources step the codes and strobe
+* the comparators at the sequencer's times from its START edge 2 us after TEST: four
+* cycles of 20 ns at each code, STROBE for one cycle, the decisions sampled a cycle
+* later. D0 and D2 carry the low bit of the step and D1 and D3 the high bit, as the
+* codes 0, 5, 10 and 15 do. With powerup=1 the supply ramps from zero in 1 us and the
+* first read's TEST waits for dark_wait.
+vtest test 0 PULSE(0 {vdd} {lead + renull} 100p 100p 2.4998u {slot})
+vstep0 step0 0 PWL(0 0 {renull + 2.12u} 0 {renull + 2.1201u} {vdd} {renull + 2.24u} {vdd}
++ {renull + 2.2401u} 0 {renull + 2.36u} 0 {renull + 2.3601u} {vdd} {renull + 2.48u} {vdd}
++ {renull + 2.4801u} 0 {slot} 0) r=0 td={lead}
+vstep1 step1 0 PWL(0 0 {renull + 2.24u} 0 {renull + 2.2401u} {vdd} {renull + 2.48u} {vdd}
++ {renull + 2.4801u} 0 {slot} 0) r=0 td={lead}
+vstrobe strobe 0 PWL(0 0 {renull + 2.08u} 0 {renull + 2.0801u} {vdd}
++ {renull + 2.10u} {vdd} {renull + 2.1001u} 0 {renull + 2.20u} 0
++ {renull + 2.2001u} {vdd} {renull + 2.22u} {vdd} {renull + 2.2201u} 0
++ {renull + 2.32u} 0 {renull + 2.3201u} {vdd} {renull + 2.34u} {vdd}
++ {renull + 2.3401u} 0 {renull + 2.44u} 0 {renull + 2.4401u} {vdd}
++ {renull + 2.46u} {vdd} {renull + 2.4601u} 0 {slot} 0) r=0 td={lead}
+
+* Breakpoints every 50 ps over the first 4 ns of each strobe bound the time step while
+* the latch regenerates. With the 1 us maximum step alone the steps there grow to about
+* 200 ps, and near balance the decision then follows the step history rather than the
+* input, by up to 10 mV at ss_cold.
+vstep_limit breakpoints 0 PWL(0 0 2.08000u 0 2.08005u 1 2.08010u 0 2.08015u 1
++ 2.08020u 0 2.08025u 1 2.08030u 0 2.08035u 1 2.08040u 0 2.08045u 1 2.08050u 0
++ 2.08055u 1 2.08060u 0 2.08065u 1 2.08070u 0 2.08075u 1 2.08080u 0 2.08085u 1
++ 2.08090u 0 2.08095u 1 2.08100u 0 2.08105u 1 2.08110u 0 2.08115u 1 2.08120u 0
++ 2.08125u 1 2.08130u 0 2.08135u 1 2.08140u 0 2.08145u 1 2.08150u 0 2.08155u 1
++ 2.08160u 0 2.08165u 1 2.08170u 0 2.08175u 1 2.08180u 0 2.08185u 1 2.08190u 0
++ 2.08195u 1 2.08200u 0 2.08205u 1 2.08210u 0 2.08215u 1 2.08220u 0 2.08225u 1
++ 2.08230u 0 2.08235u 1 2.08240u 0 2.08245u 1 2.08250u 0 2.08255u 1 2.08260u 0
++ 2.08265u 1 2.08270u 0 2.08275u 1 2.08280u 0 2.08285u 1 2.08290u 0 2.08295u 1
++ 2.08300u 0 2.08305u 1 2.08310u 0 2.08315u 1 2.08320u 0 2.08325u 1 2.08330u 0
++ 2.08335u 1 2.08340u 0 2.08345u 1 2.08350u 0 2.08355u 1 2.08360u 0 2.08365u 1
++ 2.08370u 0 2.08375u 1 2.08380u 0 2.08385u 1 2.08390u 0 2.08395u 1 2.08400u 0
++ 2.20000u 0 2.20005u 1 2.20010u 0 2.20015u 1 2.20020u 0 2.20025u 1 2.20030u 0
++ 2.20035u 1 2.20040u 0 2.20045u 1 2.20050u 0 2.20055u 1 2.20060u 0 2.20065u 1
++ 2.20070u 0 2.20075u 1 2.20080u 0 2.20085u 1 2.20090u 0 2.20095u 1 2.20100u 0
++ 2.20105u 1 2.20110u 0 2.20115u 1 2.20120u 0 2.20125u 1 2.20130u 0 2.20135u 1
++ 2.20140u 0 2.20145u 1 2.20150u 0 2.20155u 1 2.20160u 0 2.20165u 1 2.20170u 0
++ 2.20175u 1 2.20180u 0 2.20185u 1 2.20190u 0 2.20195u 1 2.20200u 0 2.20205u 1
++ 2.20210u 0 2.20215u 1 2.20220u 0 2.20225u 1 2.20230u 0 2.20235u 1 2.20240u 0
++ 2.20245u 1 2.20250u 0 2.20255u 1 2.20260u 0 2.20265u 1 2.20270u 0 2.20275u 1
++ 2.20280u 0 2.20285u 1 2.20290u 0 2.20295u 1 2.20300u 0 2.20305u 1 2.20310u 0
++ 2.20315u 1 2.20320u 0 2.20325u 1 2.20330u 0 2.20335u 1 2.20340u 0 2.20345u 1
++ 2.20350u 0 2.20355u 1 2.20360u 0 2.20365u 1 2.20370u 0 2.20375u 1 2.20380u 0
++ 2.20385u 1 2.20390u 0 2.20395u 1 2.20400u 0 2.32000u 0 2.32005u 1 2.32010u 0
++ 2.32015u 1 2.32020u 0 2.32025u 1 2.32030u 0 2.32035u 1 2.32040u 0 2.32045u 1
++ 2.32050u 0 2.32055u 1 2.32060u 0 2.32065u 1 2.32070u 0 2.32075u 1 2.32080u 0
++ 2.32085u 1 2.32090u 0 2.32095u 1 2.32100u 0 2.32105u 1 2.32110u 0 2.32115u 1
++ 2.32120u 0 2.32125u 1 2.32130u 0 2.32135u 1 2.32140u 0 2.32145u 1 2.32150u 0
++ 2.32155u 1 2.32160u 0 2.32165u 1 2.32170u 0 2.32175u 1 2.32180u 0 2.32185u 1
++ 2.32190u 0 2.32195u 1 2.32200u 0 2.32205u 1 2.32210u 0 2.32215u 1 2.32220u 0
++ 2.32225u 1 2.32230u 0 2.32235u 1 2.32240u 0 2.32245u 1 2.32250u 0 2.32255u 1
++ 2.32260u 0 2.32265u 1 2.32270u 0 2.32275u 1 2.32280u 0 2.32285u 1 2.32290u 0
++ 2.32295u 1 2.32300u 0 2.32305u 1 2.32310u 0 2.32315u 1 2.32320u 0 2.32325u 1
++ 2.32330u 0 2.32335u 1 2.32340u 0 2.32345u 1 2.32350u 0 2.32355u 1 2.32360u 0
++ 2.32365u 1 2.32370u 0 2.32375u 1 2.32380u 0 2.32385u 1 2.32390u 0 2.32395u 1
++ 2.32400u 0 2.44000u 0 2.44005u 1 2.44010u 0 2.44015u 1 2.44020u 0 2.44025u 1
++ 2.44030u 0 2.44035u 1 2.44040u 0 2.44045u 1 2.44050u 0 2.44055u 1 2.44060u 0
++ 2.44065u 1 2.44070u 0 2.44075u 1 2.44080u 0 2.44085u 1 2.44090u 0 2.44095u 1
++ 2.44100u 0 2.44105u 1 2.44110u 0 2.44115u 1 2.44120u 0 2.44125u 1 2.44130u 0
++ 2.44135u 1 2.44140u 0 2.44145u 1 2.44150u 0 2.44155u 1 2.44160u 0 2.44165u 1
++ 2.44170u 0 2.44175u 1 2.44180u 0 2.44185u 1 2.44190u 0 2.44195u 1 2.44200u 0
++ 2.44205u 1 2.44210u 0 2.44215u 1 2.44220u 0 2.44225u 1 2.44230u 0 2.44235u 1
++ 2.44240u 0 2.44245u 1 2.44250u 0 2.44255u 1 2.44260u 0 2.44265u 1 2.44270u 0
++ 2.44275u 1 2.44280u 0 2.44285u 1 2.44290u 0 2.44295u 1 2.44300u 0 2.44305u 1
++ 2.44310u 0 2.44315u 1 2.44320u 0 2.44325u 1 2.44330u 0 2.44335u 1 2.44340u 0
++ 2.44345u 1 2.44350u 0 2.44355u 1 2.44360u 0 2.44365u 1 2.44370u 0 2.44375u 1
++ 2.44380u 0 2.44385u 1 2.44390u 0 2.44395u 1 2.44400u 0 {slot} 0) r=0 td={lead + renull}
+
+* parameters for the control section
+vrenull renull_time 0 {renull}
+vlead lead_time 0 {lead}
+vpowerup powerup_mode 0 {powerup}
 
 .control
 * data mode first, TEST low at the operating point
@@ -43,23 +107,41 @@ save v(cmpp) v(cmpn) v(outp) v(outn)
 option method=gear
 
 * The transient has room for 41 reads and stops after each one. A search that ends
-* sooner leaves it paused after the go/no-go read.
-stop when time > 22.51u
-tran 1n 922.51u 0 1u
+* sooner leaves it paused after the go/no-go read. A dark power-up starts from zero
+* rather than from the operating point.
+let slot_length = @vrenull[dc] + 2.5e-6
+let first_stop = @vlead[dc] + slot_length + 10e-9
+let run_length = @vlead[dc] + 41 * slot_length + 10e-9
+stop when time > $&first_stop
+if @vpowerup[dc] gt 0.5
+  tran 1n $&run_length 0 1u uic
+else
+  tran 1n $&run_length 0 1u
+end
 
 * Search setup. Vectors made before the transient stay in the AC plot, so these
 * follow its first stop.
 let supply = @vdd[dc]
-let slot = 22.5e-6
-let first_sample = 22.12e-6
+let lsb = @iref[dc] / 2
+let lead = @vlead[dc]
+let renull = @vrenull[dc]
+let slot = renull + 2.5e-6
+let first_sample = renull + 2.12e-6
 let code_time = 0.12e-6
 let max_reads = 40
 let resolution = 5e-3
-let lower = vector(8) * 0 + supply - 0.64
-let upper = vector(8) * 0 + supply
+* The window runs from VDD - 0.70 V to VDD - 0.06 V. With IREF at 22 uA the code 0
+* level reaches VDD - 0.64 V at ss_hot, and 0.64 V halves seven times to 5 mV.
+let window_bottom = supply - 0.70
+let window_top = supply - 0.06
+let lower = vector(8) * 0 + window_bottom
+let upper = vector(8) * 0 + window_top
 let decision = vector(8)
 let actual = vector(8)
-let vth_now = supply - 0.32
+let vth_now = (window_bottom + window_top) / 2
+let null_time = lead + renull - 10e-9
+let null_index = floor(length(time) - mean(time ge null_time) * length(time) + 0.5)
+let first_null_mv = 1e3 * (v(outp)[null_index] - v(outn)[null_index])
 let reads = 0
 let inconsistent_reads = 0
 let last_read = 0
@@ -68,7 +150,7 @@ let last_read = 0
 * to the middle of the widest bracket, until all are within the resolution. Step k
 * is read 1 ns before the sequencer would sample it.
 repeat 41
-  let start = reads * slot
+  let start = lead + reads * slot
   let j = 0
   repeat 8
     let sample_time = start + first_sample + floor(j / 2) * code_time - 1e-9
@@ -124,7 +206,7 @@ repeat 41
 
   alter vvth dc = vth_now
   delete all
-  let stop_time = (reads + 1) * slot + 10e-9
+  let stop_time = lead + (reads + 1) * slot + 10e-9
   stop when time > $&stop_time
   resume
 end
@@ -132,11 +214,12 @@ end
 let edge_brackets = 0
 let j = 0
 repeat 8
-  let edge_brackets = edge_brackets + (lower[j] le supply - 0.64 + 1e-6) + (upper[j] ge supply - 1e-6)
+  let edge_brackets = edge_brackets + (lower[j] le window_bottom + 1e-6) + (upper[j] ge window_top - 1e-6)
   let j = j + 1
 end
 
-* levels, differential steps and the least-squares slope against -75, -25, 25, 75 uA
+* Levels, differential steps and the least-squares slope against the DAC current,
+* which sits at -7.5, -2.5, 2.5 and 7.5 LSB about its mean with LSB = IREF/2
 let p0_v = level[0]
 let n0_v = level[1]
 let p5_v = level[2]
@@ -149,7 +232,7 @@ let y0 = p0_v - n0_v
 let y5 = p5_v - n5_v
 let y10 = p10_v - n10_v
 let y15 = p15_v - n15_v
-let zt_found_ohm = (-75 * y0 - 25 * y5 + 25 * y10 + 75 * y15) / 12500 * 1e6
+let zt_found_ohm = (-7.5 * y0 - 2.5 * y5 + 2.5 * y10 + 7.5 * y15) / (125 * lsb)
 let zt_error_pct = 100 * abs(zt_found_ohm / ac1.zt_ac_ohm - 1)
 
 * What each comparator read against the output it saw in the last read: the mean is
@@ -181,7 +264,7 @@ let gonogo_vth_v = vth_now
 let bracket_mv = 1e3 * widest
 
 print p0_v p5_v p10_v p15_v n0_v n5_v n10_v n15_v
-print zt_found_ohm zt_error_pct
+print zt_found_ohm zt_error_pct first_null_mv
 print read_offset_p_mv read_offset_n_mv read_spread_mv
 print reads bracket_mv inconsistent_reads edge_brackets gonogo_vth_v gonogo_pass procedure_pass
 .endc

@@ -1,10 +1,10 @@
 * Soatia testmode: DC levels at the four test codes against the 10 MHz transimpedance of the same receiver
 .include ../design/soatia_afe.spice
-.param vdd=1.8 iavg=5u
+.param vdd=1.8 iavg=5u iref=20u
 
 vdd VDD 0 {vdd}
 vth vth 0 {vdd/2}
-iref VDD iref 20u
+iref VDD iref {iref}
 xafe VDD 0 in iref outp outn test d0 d1 d2 d3 0 vth cmpp cmpn soatia_afe
 ipd VDD in dc {iavg} ac 1
 cpd in VDD 250f
@@ -51,18 +51,20 @@ meas tran tail_b_code0_v avg v(xafe.xfront.xpostamp.sb) from=2.2u to=2.3u
 meas tran tail_a_code15_v avg v(xafe.xfront.xpostamp.sa) from=2.8u to=2.9u
 meas tran tail_b_code15_v avg v(xafe.xfront.xpostamp.sb) from=2.8u to=2.9u
 
-* least-squares slope against the DAC current, codes at -75 -25 25 75 uA about their mean
-let zt_test_ohm = (-75 * y0 - 25 * y5 + 25 * y10 + 75 * y15) / 12500 * 1e6
+* Least-squares slope against the DAC current, whose LSB is IREF/2. The codes step by
+* 5 LSB, so they sit at -7.5, -2.5, 2.5 and 7.5 LSB about their mean.
+let lsb = @iref[dc] / 2
+let zt_test_ohm = (-7.5 * y0 - 2.5 * y5 + 2.5 * y10 + 7.5 * y15) / (125 * lsb)
 let mid = (y0 + y5 + y10 + y15) / 4
-let r0 = abs(y0 - mid + 75e-6 * zt_test_ohm)
-let r5 = abs(y5 - mid + 25e-6 * zt_test_ohm)
-let r10 = abs(y10 - mid - 25e-6 * zt_test_ohm)
-let r15 = abs(y15 - mid - 75e-6 * zt_test_ohm)
+let r0 = abs(y0 - mid + 7.5 * lsb * zt_test_ohm)
+let r5 = abs(y5 - mid + 2.5 * lsb * zt_test_ohm)
+let r10 = abs(y10 - mid - 2.5 * lsb * zt_test_ohm)
+let r15 = abs(y15 - mid - 7.5 * lsb * zt_test_ohm)
 * ngspice has no two-argument max, so pairs are merged as (a + b + |a - b|) / 2
 let r_low = (r0 + r5 + abs(r0 - r5)) / 2
 let r_high = (r10 + r15 + abs(r10 - r15)) / 2
 let fit_residual_mv = 1e3 * (r_low + r_high + abs(r_low - r_high)) / 2
-let zt_outp_twice_ohm = 2 * (-75 * p0 - 25 * p5 + 25 * p10 + 75 * p15) / 12500 * 1e6
+let zt_outp_twice_ohm = 2 * (-7.5 * p0 - 2.5 * p5 + 2.5 * p10 + 7.5 * p15) / (125 * lsb)
 let zt_error_pct = 100 * abs(zt_test_ohm / ac1.zt_ac_ohm - 1)
 print zt_test_ohm fit_residual_mv zt_outp_twice_ohm zt_error_pct
 .endc
