@@ -1,40 +1,12 @@
 * Soatia tester repeatability: repeated reads near two levels, each after its own re-null
 .include ../design/soatia_afe.spice
-.param vdd=1.8 iavg=0 iref=20u renull=20u other=1 step_limit=1
+.param vdd=1.8 iavg=0 iref=20u renull=20u step_limit=1
 .param slot={renull + 2.5u}
 .options klu
 
-* The receiver of soatia_front, with a strobe for each comparator so that CMPN can be
-* left idle while CMPP reads. Instances and nets follow soatia_front.
-.subckt front_split VDD VSS IN IREF OUTP OUTN TEST D0 D1 D2 D3 STROBEP STROBEN VTH CMPP CMPN
-xbuf_test TEST VSS VSS VDD VDD test_i sky130_fd_sc_hd__buf_2
-xbuf_d0 D0 VSS VSS VDD VDD d0_i sky130_fd_sc_hd__buf_2
-xbuf_d1 D1 VSS VSS VDD VDD d1_i sky130_fd_sc_hd__buf_2
-xbuf_d2 D2 VSS VSS VDD VDD d2_i sky130_fd_sc_hd__buf_2
-xbuf_d3 D3 VSS VSS VDD VDD d3_i sky130_fd_sc_hd__buf_2
-xbuf_strobep STROBEP VSS VSS VDD VDD strobep_i sky130_fd_sc_hd__buf_2
-xbuf_stroben STROBEN VSS VSS VDD VDD stroben_i sky130_fd_sc_hd__buf_2
-xclk_gatep strobep_i test_i VSS VSS VDD VDD clkp sky130_fd_sc_hd__and2_1
-xclk_gaten stroben_i test_i VSS VSS VDD VDD clkn sky130_fd_sc_hd__and2_1
-xbias VDD VSS IREF test_i vcas vtail vloop vi0 IN idac vbp bias
-xtia VDD VSS IN out out rin rout rout vcas vbp tia_core
-xpostamp VDD VSS out rout OUTP OUTN vtail postamp
-xloop VDD VSS OUTP OUTN IN rin vi0 vloop test_i offset_loop
-xdac VDD VSS IN test_i d0_i d1_i d2_i d3_i idac test_dac
-xcmpp VDD VSS OUTP VTH clkp cmpp_i strongarm
-xcmpn VDD VSS OUTN VTH clkn cmpn_i strongarm
-xbuf_cmpp cmpp_i VSS VSS VDD VDD CMPP sky130_fd_sc_hd__buf_2
-xbuf_cmpn cmpn_i VSS VSS VDD VDD CMPN sky130_fd_sc_hd__buf_2
-xwires_postamp VSS OUTP OUTN vtail wires_postamp
-xwires_loop VSS vi0 vloop wires_offset_loop
-xwires_cmpp VSS VTH clkp cmpp_i cmpn_i wires_strongarm
-cw_clkn clkn VSS 10f
-.ends
-
 vdd VDD 0 {vdd}
 iref VDD iref {iref}
-xrx VDD 0 in iref outp outn test step0 step1 step0 step1 strobep stroben vth cmpp cmpn
-+ front_split
+xafe VDD 0 in iref outp outn test step0 step1 step0 step1 strobe vth cmpp cmpn soatia_afe
 ipd VDD in dc {iavg}
 cpd in VDD 250f
 cload_p outp 0 150f
@@ -47,25 +19,19 @@ cvth vth 0 100p
 
 * One read a slot, with the tester bench's timing after each re-null: TEST high for
 * 2.5 us, the codes 0, 5, 10 and 15 stepped from 2.12 us after TEST rises, and STROBE
-* for 20 ns from 80 ns into each code. other=0 leaves CMPN unstrobed.
+* for 20 ns from 80 ns into each code.
 vtest test 0 PULSE(0 {vdd} {renull} 100p 100p 2.4998u {slot})
 vstep0 step0 0 PWL(0 0 {renull + 2.12u} 0 {renull + 2.1201u} {vdd} {renull + 2.24u} {vdd}
 + {renull + 2.2401u} 0 {renull + 2.36u} 0 {renull + 2.3601u} {vdd} {renull + 2.48u} {vdd}
 + {renull + 2.4801u} 0 {slot} 0) r=0
 vstep1 step1 0 PWL(0 0 {renull + 2.24u} 0 {renull + 2.2401u} {vdd} {renull + 2.48u} {vdd}
 + {renull + 2.4801u} 0 {slot} 0) r=0
-vstrobep strobep 0 PWL(0 0 {renull + 2.08u} 0 {renull + 2.0801u} {vdd}
+vstrobe strobe 0 PWL(0 0 {renull + 2.08u} 0 {renull + 2.0801u} {vdd}
 + {renull + 2.10u} {vdd} {renull + 2.1001u} 0 {renull + 2.20u} 0
 + {renull + 2.2001u} {vdd} {renull + 2.22u} {vdd} {renull + 2.2201u} 0
 + {renull + 2.32u} 0 {renull + 2.3201u} {vdd} {renull + 2.34u} {vdd}
 + {renull + 2.3401u} 0 {renull + 2.44u} 0 {renull + 2.4401u} {vdd}
 + {renull + 2.46u} {vdd} {renull + 2.4601u} 0 {slot} 0) r=0
-vstroben stroben 0 PWL(0 0 {renull + 2.08u} 0 {renull + 2.0801u} {vdd * other}
-+ {renull + 2.10u} {vdd * other} {renull + 2.1001u} 0 {renull + 2.20u} 0
-+ {renull + 2.2001u} {vdd * other} {renull + 2.22u} {vdd * other} {renull + 2.2201u} 0
-+ {renull + 2.32u} 0 {renull + 2.3201u} {vdd * other} {renull + 2.34u} {vdd * other}
-+ {renull + 2.3401u} 0 {renull + 2.44u} 0 {renull + 2.4401u} {vdd * other}
-+ {renull + 2.46u} {vdd * other} {renull + 2.4601u} 0 {slot} 0) r=0
 
 * Breakpoints every 50 ps over the first 4 ns of each strobe bound the time step while
 * the latch regenerates. With the 1 us maximum step alone the steps there grow to about
