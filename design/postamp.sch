@@ -22,11 +22,15 @@ mult=1}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l2 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
-T {1.8 pF} 300 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=CREF model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+T {seven of eight 30 x 15 um units to VSS, 7.2 pF in all} 300 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=CREF[6:0] model=cap_mim_m3_1 W=30 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l4 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {wide low-Vt pair, small Vgs leaves the tails headroom} 560 -75 0 0 0.2 0.2 {}
+T {eighth unit to VDD, so inn follows a supply step at once, as OUT does} 300 65 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 100 0 0 {name=CREFV model=cap_mim_m3_1 W=30 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 70 0 0 {name=l31 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 360 130 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {wide low-Vt pair, small Vgs leaves the tail headroom} 560 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 0 0 0 {name=MA
 W=240
 L=0.15
@@ -64,18 +68,18 @@ C {devices/lab_pin.sym} 900 -30 0 0 {name=l10 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l11 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {250 ohm degeneration, sized with R_D for full steer at 1.62 V, linear at 150 uA pp} 1080 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 0 0 0 {name=RDEG
+T {250 ohm between the sources, sized with R_D for full steer at 1.62 V. Each half is two units in parallel, the tail at the middle} 1080 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 0 0 0 {name=RDEG[3:0]
 W=5.73
 L=3.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1140 -30 0 0 {name=l14 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 1140 30 0 0 {name=l15 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1140 -30 0 0 {name=l14 sig_type=std_logic lab=sa,sa,sb,sb}
+C {devices/lab_pin.sym} 1140 30 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {1.2 mA tail, 60 times the bias diode, wide for a low Vdsat} 40 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 220 0 0 {name=MTA
+T {2.4 mA tail, two units of 60 times the bias diode. At the middle of R_deg its noise is common mode} 40 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 220 0 0 {name=MT[1:0]
 W=180
 L=0.5
 nf=36
@@ -89,29 +93,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 190 0 0 {name=l17 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 120 190 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 80 220 0 1 {name=l18 sig_type=std_logic lab=VTAIL}
 C {devices/lab_pin.sym} 120 250 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 220 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {matched to MTA} 300 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 220 0 0 {name=MTB
-W=180
-L=0.5
-nf=36
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 190 0 0 {name=l21 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 340 220 0 1 {name=l22 sig_type=std_logic lab=VTAIL}
-C {devices/lab_pin.sym} 380 250 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 220 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {300 ohm load, pole near 2 GHz on 150 fF, outputs 0.33 to 0.41 V below VDD} 560 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 220 0 0 {name=RDA
 W=5.73
