@@ -22,7 +22,7 @@ mult=1}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l2 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
-T {seven of eight 30 x 15 um units to VSS, 7.2 pF in all} 300 -75 0 0 0.2 0.2 {}
+T {seven of eight 30 x 15 um units to VSS, about 7.3 pF in all} 300 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=CREF[6:0] model=cap_mim_m3_1 W=30 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l4 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
