@@ -228,7 +228,7 @@ def main():
     # The limiting amplifier sees the whole output noise; the photodiode is a noiseless
     # source in every bench, so its shot noise is left out, and only printed as what it
     # would add at the benches' mean photocurrent.
-    heading("block run chain, .noise 10 kHz to 100 GHz and its power-law tail: output noise over the "
+    heading("block run chain, .noise 10 kHz to 1 THz and its power-law tail: output noise over the "
             "full band, referred by the mid-band transimpedance; photodiode shot noise left out")
     zt_sim = 10 ** (chain_values["zt_dbohm"] / 20)
     noise_full, output_rms, tail_share, tail_slope = receiver.full_band_noise(

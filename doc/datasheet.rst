@@ -767,7 +767,7 @@ Figures from the CI run of commit 00572d7 (.ci/run on a clean clone, 2026-12-22,
      - loop
 
 Sensitivity at 1e-9 BER and dynamic range (1 mA over the sensitivity), from the model. The
-full-band noise is the output noise from 10 kHz to 100 GHz, with its power-law tail beyond,
+full-band noise is the output noise from 10 kHz to 1 THz, with its power-law tail beyond,
 over the mid-band transimpedance: what the limiting amplifier sees. The sensitivity and
 dynamic range rows use it.
 The 1 to 500 MHz figures integrate the input-referred density over the specification's

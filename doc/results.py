@@ -255,7 +255,7 @@ def beside_block(lines, sensitivity, label):
         f"Figures from the CI run of {label}; printed, not judged.", "",
         rst_table(["Corner", "Figure", "Model", "Transistors", "Transistor bench"], body), "",
         "Sensitivity at 1e-9 BER and dynamic range (1 mA over the sensitivity), from the model. The",
-        "full-band noise is the output noise from 10 kHz to 100 GHz, with its power-law tail beyond,",
+        "full-band noise is the output noise from 10 kHz to 1 THz, with its power-law tail beyond,",
         "over the mid-band transimpedance: what the limiting amplifier sees. The sensitivity and",
         "dynamic range rows use it.",
         "The 1 to 500 MHz figures integrate the input-referred density over the specification's",

@@ -12,6 +12,6 @@ let in_rms_sim_na = inoise_total * 1e9
 print in_rms_sim_na
 
 * output noise over the whole band, which the decision sees
-noise v(outp, outn) ipd dec 40 1e4 100e9
+noise v(outp, outn) ipd dec 40 1e4 1e12
 setplot noise3
 wrdata chain_onoise.dat onoise_spectrum
