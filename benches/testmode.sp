@@ -27,7 +27,7 @@ print zt_ac_ohm
 * Dark for the test run, as on the tester. The transient starts from its own
 * operating point, and the run keeps this receiver's mismatch draw.
 alter ipd dc = 0
-save v(outp) v(outn) v(xafe.xfront.xpostamp.sa) v(xafe.xfront.xpostamp.sb)
+save v(outp) v(outn) v(xafe.xfront.xpostamp.tail)
 
 * Steps of up to 20 ns keep the run short. The trapezoidal rule rings by about 2 mV
 * from point to point at that step, so the transient integrates with Gear.
@@ -45,11 +45,9 @@ meas tran p5 avg v(outp) from=2.4u to=2.5u
 meas tran p10 avg v(outp) from=2.6u to=2.7u
 meas tran p15 avg v(outp) from=2.8u to=2.9u
 
-* post-amplifier tails at the end codes
-meas tran tail_a_code0_v avg v(xafe.xfront.xpostamp.sa) from=2.2u to=2.3u
-meas tran tail_b_code0_v avg v(xafe.xfront.xpostamp.sb) from=2.2u to=2.3u
-meas tran tail_a_code15_v avg v(xafe.xfront.xpostamp.sa) from=2.8u to=2.9u
-meas tran tail_b_code15_v avg v(xafe.xfront.xpostamp.sb) from=2.8u to=2.9u
+* post-amplifier tail at the end codes
+meas tran tail_code0_v avg v(xafe.xfront.xpostamp.tail) from=2.2u to=2.3u
+meas tran tail_code15_v avg v(xafe.xfront.xpostamp.tail) from=2.8u to=2.9u
 
 * Least-squares slope against the DAC current, whose LSB is IREF/2. The codes step by
 * 5 LSB, so they sit at -7.5, -2.5, 2.5 and 7.5 LSB about their mean.
