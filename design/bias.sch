@@ -671,7 +671,7 @@ C {devices/lab_pin.sym} 640 850 0 0 {name=l136 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 600 880 0 1 {name=l137 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 640 910 0 0 {name=l138 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 880 0 0 {name=l139 sig_type=std_logic lab=VSS}
-T {30 uA into two sink units} 820 805 0 0 0.2 0.2 {}
+T {20 uA into the two I_s units} 820 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 880 0 0 {name=MPI_1
 W=1
 L=2
@@ -823,7 +823,7 @@ C {devices/lab_pin.sym} 640 1070 0 0 {name=l168 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 1100 0 1 {name=l169 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 640 1130 0 0 {name=l170 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 640 1100 0 0 {name=l171 sig_type=std_logic lab=VDD}
-T {two of the sink's twelve units, I0 = 120 uA} 1860 1025 0 0 0.2 0.2 {}
+T {two units like MSR1, 10 uA each, set VI0 for I_s} 1860 1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 1100 0 0 {name=MNI_1
 W=5
 L=0.5
@@ -861,7 +861,7 @@ C {devices/lab_pin.sym} 120 1290 0 0 {name=l192 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 80 1320 0 1 {name=l193 sig_type=std_logic lab=vi0d}
 C {devices/lab_pin.sym} 120 1350 0 0 {name=l194 sig_type=std_logic lab=ni}
 C {devices/lab_pin.sym} 120 1320 0 0 {name=l195 sig_type=std_logic lab=VSS}
-T {one of the sink's six degeneration segments} 300 1245 0 0 0.2 0.2 {}
+T {shared by the two units, as MSR1 sees its two segments} 300 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 360 1320 0 0 {name=RNI
 W=5.73
 L=10.2
