@@ -1,4 +1,4 @@
-* Soatia noise: input-referred noise current, 1 to 500 MHz, 5 uA mean photocurrent
+* Soatia noise: input-referred noise current, 1 to 500 MHz, at the mean photocurrent iavg (5 uA unless a row sets it)
 .include rx_idle.spice
 .param vdd=1.8 iavg=5u
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input-referred noise of the offset loop's sink and of the lift, from a noise bench run."""
+"""Input-referred noise of the offset loop's sink, the lift and the post-amplifier tails, from a noise bench run."""
 
 import argparse
 import math
@@ -104,6 +104,23 @@ def sink_devices(instances, drain):
     return [name for name, _ in sinks] + resistors
 
 
+def gated_by(instances, names, gate):
+    """The named instances, with the resistors on their sources, whose MOS gate is the given node."""
+    mos = {name: nodes for name, nodes, model in instances if "fet" in model}
+    chosen = [name for name in names if name in mos and mos[name][1] == gate]
+    sources = {mos[name][2] for name in chosen} - {"VSS"}
+    resistors = [name for name, nodes, model in instances
+                 if "res_high_po" in model and set(nodes[:2]) & sources]
+    return chosen + resistors
+
+
+def tail_devices(ports, instances, port):
+    """MOS instances whose gate is the given subcircuit port."""
+    if port not in ports:
+        raise NoiseError(f"the post-amplifier has no port {port}")
+    return [name for name, nodes, model in instances if "fet" in model and nodes[1] == port]
+
+
 def group_noise(parts, prefix, names):
     """Root sum of squares over the named instances, their kit wrappers' inner devices included."""
     total = 0.0
@@ -116,18 +133,23 @@ def group_noise(parts, prefix, names):
     return math.sqrt(total)
 
 
-def run(folder, core, loop):
+def run(folder, core, loop, postamp, fine_gate, units_gate):
     parts = read_devices(os.path.join(folder, "noise_devices.txt"))
     cells = os.path.join(folder, "cells.spice")
     _, core_instances = read_subckt(cells, "tia_core")
     _, loop_instances = read_subckt(cells, "offset_loop")
+    postamp_ports, postamp_instances = read_subckt(cells, "postamp")
 
     lift = lift_resistors(core_instances, "IN")
     lift_replica = lift_resistors(core_instances, "RIN")
     sink = sink_devices(loop_instances, "IN")
     replica_sink = sink_devices(loop_instances, "RIN")
+    fine = gated_by(loop_instances, sink, fine_gate)
+    units = gated_by(loop_instances, sink, units_gate)
+    tails = tail_devices(postamp_ports, postamp_instances, "VTAIL")
     for label, names in (("lift", lift), ("replica lift", lift_replica), ("sink", sink),
-                         ("replica sink", replica_sink)):
+                         ("replica sink", replica_sink), (f"sink path on {fine_gate}", fine),
+                         (f"sink path on {units_gate}", units), ("post-amplifier tail", tails)):
         if not names:
             raise NoiseError(f"no {label} found in the netlist")
 
@@ -136,6 +158,9 @@ def run(folder, core, loop):
         ("lift_na", group_noise(parts, core, lift)),
         ("sink_replica_na", group_noise(parts, loop, replica_sink)),
         ("lift_replica_na", group_noise(parts, core, lift_replica)),
+        ("sink_fine_na", group_noise(parts, loop, fine)),
+        ("sink_units_na", group_noise(parts, loop, units)),
+        ("postamp_tails_na", group_noise(parts, postamp, tails)),
     ]
     return [f"{name} = {1e9 * value:.6g}" for name, value in figures]
 
@@ -144,13 +169,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--core", required=True, help="instance path of tia_core in the noise listing")
     parser.add_argument("--loop", required=True, help="instance path of offset_loop in the noise listing")
+    parser.add_argument("--postamp", required=True, help="instance path of postamp in the noise listing")
+    parser.add_argument("--fine-gate", default="vfine", help="offset_loop node on the fine path's gate")
+    parser.add_argument("--units-gate", default="vunit", help="offset_loop node on the sink units' gates")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     if not args.dir:
         print("noise_post: SIGNOFF_DIR is not set and no --dir was given", file=sys.stderr)
         return 2
     try:
-        lines = run(args.dir, args.core.lower(), args.loop.lower())
+        lines = run(args.dir, args.core.lower(), args.loop.lower(), args.postamp.lower(),
+                    args.fine_gate, args.units_gate)
     except NoiseError as error:
         print(f"noise_post: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 from postrun import post  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "noise_split"
-ARGUMENTS = ["--core", "xrx.xfront.xtia", "--loop", "xrx.xfront.xloop"]
+ARGUMENTS = ["--core", "xrx.xfront.xtia", "--loop", "xrx.xfront.xloop", "--postamp", "xrx.xfront.xpostamp"]
 
 
 def copy_case(folder):
@@ -22,9 +22,14 @@ def copy_case(folder):
 def test_split_sums_power_of_each_group(tmp_path):
     run, figures = post("noise_post.py", ARGUMENTS, copy_case(tmp_path))
     assert run.returncode == 0, run.stderr
-    # 30, 30 and 10 nA for the sink units and their degeneration; the lift's upper segment
-    # has 20 and 15 nA in body and head, the lower none; R_f's 50 nA segments stay out
-    assert figures["sink_na"] == pytest.approx((30**2 + 30**2 + 10**2) ** 0.5, rel=1e-5)
+    # 30, 30 and 10 nA for the sink units and their degeneration, 12 and 9 nA for the fine
+    # unit and its resistor; the lift's upper segment has 20 and 15 nA in body and head, the
+    # lower none; R_f's 50 nA segments and the follower's 7 nA stay out
+    assert figures["sink_na"] == pytest.approx((30**2 + 30**2 + 10**2 + 12**2 + 9**2) ** 0.5, rel=1e-5)
+    assert figures["sink_units_na"] == pytest.approx((30**2 + 30**2 + 10**2) ** 0.5, rel=1e-5)
+    assert figures["sink_fine_na"] == pytest.approx(15.0, rel=1e-5)
+    # the two tails, 20 and 21 nA; the pair's 50 nA and R_deg's 19 nA stay out
+    assert figures["postamp_tails_na"] == pytest.approx(29.0, rel=1e-5)
     assert figures["lift_na"] == pytest.approx(25.0, rel=1e-5)
     assert figures["sink_replica_na"] == pytest.approx(5.0, rel=1e-5)
     assert figures["lift_replica_na"] == pytest.approx(2**0.5, rel=1e-5)
@@ -91,3 +96,60 @@ def test_without_run_folder_fails():
     run, _ = post("noise_post.py", ARGUMENTS, None)
     assert run.returncode != 0
     assert "SIGNOFF_DIR" in run.stderr
+
+
+def test_tails_found_by_their_gate_not_their_name(tmp_path):
+    copy_case(tmp_path)
+    cells = tmp_path / "cells.spice"
+    # the pair on VTAIL and the tails on IN: the figure follows the gates
+    text = cells.read_text()
+    text = text.replace("XMTA sa VTAIL", "XMTA sa IN").replace("XMTB sb VTAIL", "XMTB sb IN")
+    text = text.replace("XMA OUTP IN sa", "XMA OUTP VTAIL sa")
+    cells.write_text(text)
+    run, figures = post("noise_post.py", ARGUMENTS, tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures["postamp_tails_na"] == pytest.approx(50.0, rel=1e-5)
+
+
+def test_fine_and_units_swap_with_their_gates(tmp_path):
+    run, figures = post("noise_post.py", ARGUMENTS + ["--fine-gate", "vunit", "--units-gate", "vfine"],
+                        copy_case(tmp_path))
+    assert run.returncode == 0, run.stderr
+    assert figures["sink_fine_na"] == pytest.approx((30**2 + 30**2 + 10**2) ** 0.5, rel=1e-5)
+    assert figures["sink_units_na"] == pytest.approx(15.0, rel=1e-5)
+
+
+def test_missing_fine_path_fails(tmp_path):
+    run, figures = post("noise_post.py", ARGUMENTS + ["--fine-gate", "nowhere"], copy_case(tmp_path))
+    assert run.returncode != 0
+    assert "no sink path on nowhere" in run.stderr
+    assert not figures
+
+
+def test_postamp_without_tail_port_fails(tmp_path):
+    copy_case(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace("OUTP OUTN VTAIL", "OUTP OUTN VBIAS"))
+    run, figures = post("noise_post.py", ARGUMENTS, tmp_path)
+    assert run.returncode != 0
+    assert "no port VTAIL" in run.stderr
+    assert not figures
+
+
+def test_missing_postamp_fails(tmp_path):
+    copy_case(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace(".subckt postamp", ".subckt other"))
+    run, figures = post("noise_post.py", ARGUMENTS, tmp_path)
+    assert run.returncode != 0
+    assert "no subcircuit postamp" in run.stderr
+
+
+def test_tail_without_entry_fails(tmp_path):
+    copy_case(tmp_path)
+    listing = tmp_path / "noise_devices.txt"
+    lines = [line for line in listing.read_text().splitlines() if ".xmtb." not in line]
+    listing.write_text("\n".join(lines) + "\n")
+    run, _ = post("noise_post.py", ARGUMENTS, tmp_path)
+    assert run.returncode != 0
+    assert "xmtb has no noise entries" in run.stderr
