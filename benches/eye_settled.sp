@@ -1,7 +1,7 @@
 * Soatia eye after the offset loop has nulled: 1 mA and 10 uA PRBS, VSINK placed at the null
 .include rx_idle.spice
 .include ../build/stim/prbs7_light.spice
-.param vdd=1.8 light=1 vsink_start=0.9
+.param vdd=1.8 light=1 vsink_start=0.9 vz_start=0.6
 .options klu
 
 vdd VDD 0 {vdd}
@@ -17,11 +17,13 @@ cpd in VDD 250f
 * the operating point with VSINK held at vsink_start (.ic) and then released, and a
 * secant search places VSINK where the mean differential over the window is zero. The
 * bias filters (VBP, VI0 and VCAS, near 0.4 us) still move during the run, so the
-* search and the eye use the same two patterns.
-.ic v(xrx.xafe.xfront.xloop.vsink)={vsink_start}
+* search and the eye use the same two patterns. The integrator is a Miller capacitor
+* from VSINK to vz, so vz is held too, at the level of the operating point; with VSINK
+* alone held, the second stage's gate would start at a rail.
+.ic v(xrx.xafe.xfront.xloop.vsink)={vsink_start} v(xrx.xafe.xfront.xloop.vz)={vz_start}
 
 .control
-save v(outp) v(outn) v(xrx.xafe.xfront.xloop.vsink)
+save v(outp) v(outn) v(xrx.xafe.xfront.xloop.vsink) v(xrx.xafe.xfront.xloop.vz)
 
 * window: 16 bits after the lead to the end of the second pattern
 let window_start = 5e-9 + 16 / 622.08e6
@@ -32,7 +34,10 @@ set window_stop = "$&window_stop"
 * start: the loop's operating point at the mean of the 1 mA stimulus
 op
 let vsink_op_v = v(xrx.xafe.xfront.xloop.vsink)
-print vsink_op_v
+let vz_op_v = v(xrx.xafe.xfront.xloop.vz)
+print vsink_op_v vz_op_v
+set vz_now = "$&vz_op_v"
+alterparam vz_start = $vz_now
 set vsink_now = "$&vsink_op_v"
 set vsink_last = "$vsink_now"
 set start_level = "$vsink_now"
@@ -78,8 +83,11 @@ alterparam light = 0.01
 reset
 op
 let vsink_op_10ua = v(xrx.xafe.xfront.xloop.vsink)
+let vz_op_10ua = v(xrx.xafe.xfront.xloop.vz)
 set vsink_now = "$&vsink_op_10ua"
+set vz_now = "$&vz_op_10ua"
 alterparam vsink_start = $vsink_now
+alterparam vz_start = $vz_now
 reset
 tran 25p 210n 0 50p
 wrdata eye_settled_10u.dat v(outp) v(outn)
