@@ -19,12 +19,11 @@ cpd_high in_high VDD 250f
 
 .control
 save v(outp_low) v(outn_low) v(outp_high) v(outn_high) v(in_high)
-save v(xrx_high.xafe.xfront.xpostamp.sa) v(xrx_high.xafe.xfront.xpostamp.sb)
+save v(xrx_high.xafe.xfront.xpostamp.tail)
 save v(xrx_high.xafe.xfront.xloop.boost_on) v(xrx_low.xafe.xfront.xloop.dark_on_b)
 save v(xrx_high.xafe.xfront.xloop.slow_up) v(xrx_high.xafe.xfront.xloop.slow_dn)
 tran 25p 620n 0 50p
-meas tran tail_a_min_v min v(xrx_high.xafe.xfront.xpostamp.sa) from=100n to=620n
-meas tran tail_b_min_v min v(xrx_high.xafe.xfront.xpostamp.sb) from=100n to=620n
+meas tran tail_min_v min v(xrx_high.xafe.xfront.xpostamp.tail) from=100n to=620n
 meas tran in_1ma_min_v min v(in_high) from=100n to=620n
 
 * The fast detector may fire in long runs; the boost needs the slow one too, which

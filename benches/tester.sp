@@ -1,6 +1,6 @@
 * Soatia tester: the production test procedure through the comparators, a fresh null before every read
 .include ../design/soatia_afe.spice
-.param vdd=1.8 iavg=5u iref=20u renull=20u powerup=0 dark_wait=150u
+.param vdd=1.8 iavg=5u iref=20u renull=20u powerup=0 dark_wait=250u
 .param slot={renull + 2.5u} lead={powerup * (dark_wait - renull)}
 .options klu
 

@@ -36,7 +36,7 @@ extracted and the other blocks on their schematics, unless a line names another 
        common mode.
      - blocks thd, cm_shift
      - OUT and ROUT lifted by I0 R_f (I0 = 180 uA), wide low-Vt pair, wide tails.
-     - eye printing tail_a_min_v and tail_b_min_v; thd
+     - eye printing tail_min_v; thd
      - lit-side tail falls to 0.10 V (ss_cold) to 0.20 V (ff_hot); THD -36.7 dBc and
        cm_shift 8.4 mV at worst (ss_hot), both met
    * - R3
@@ -176,7 +176,7 @@ extracted and the other blocks on their schematics, unless a line names another 
      - blocks cm_shift
      - Shared tail struck. R_D and R_deg sized together at 1.62 V with resistors high
        (300 and 250 Ohm at tt, gain near 1.9).
-     - eye at every corner printing tail_a_min_v and cm_shift_mv; steer (DC sweep of
+     - eye at every corner printing tail_min_v and cm_shift_mv; steer (DC sweep of
        OUT over the 1 mA PRBS range) at ss_hot, by hand
      - lowest tail 0.10 V (ss_cold) to 0.20 V (ff_hot), cm_shift 8.4 mV at worst
        (ss_hot); steer at ss_hot: OUT floor 0.14 V, off-side tail 0.13 V, on-side pair
