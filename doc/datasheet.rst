@@ -117,8 +117,8 @@ Operating conditions
      - -40 to 85 C
      - slow corners at 1.62 V, fast at 1.98 V, both temperature ends
    * - Reference current IREF
-     - 20 uA
-     - into IREF from a current source to VDD
+     - 18 to 22 uA, 20 uA nominal
+     - into IREF from a current source to VDD; the test DAC's LSB is IREF/2
    * - Photodiode
      - 250 fF, cathode to VDD, anode to IN
      - its shot noise is not in the noise figures
@@ -132,7 +132,7 @@ Operating conditions
      - 150 fF each
      - the limiting amplifier's input
    * - Tester threshold VTH
-     - VDD - 0.62 V to VDD - 0.16 V
+     - VDD - 0.71 V to VDD - 0.16 V
      - the range over which the comparators are shown to decide 5 mV
    * - Tester clock CLK
      - 50 MHz
@@ -147,17 +147,23 @@ and the sink's standing current I_s (10 uA) adds to it, so the output and its re
 rest near 1.1 V. Lift and feedback resistor are made of one unit, so that level moves
 with V_GS(M1) alone over the corners. A PMOS source beside each load resistor carries
 about 1 mA of M1's current. The post-amplifier compares the main output with the
-replica, low-pass filtered at about 1.3 MHz, and its outputs rest 0.33 to 0.41 V below
-the supply. The offset loop filters OUTP and OUTN at about 3.5 MHz, integrates their
-difference on 59 pF and drives the main sink, which carries the mean photocurrent plus
-I_s, so OUTP - OUTN rests at zero. A slew boost that needs both a fast (20 ns) and a
+replica, low-pass filtered at about 1.2 MHz (R_REF with 7.3 pF, an eighth of it to VDD
+so that a supply step reaches both inputs alike), and its outputs rest 0.33 to 0.41 V
+below the supply. Its two tail units share the middle of the degeneration resistor, so
+their noise is common mode. The offset loop filters OUTP and OUTN at about 3.5 MHz,
+integrates their difference on 59 pF in a Miller stage and drives the main sink, which
+carries the mean photocurrent plus I_s, so OUTP - OUTN rests at zero. The sink is a
+fine path of 20 kohm degeneration for I_s and low light, and twelve units that take
+over above a few tens of uA, so its noise stays near that of its resistors at every
+light level. A slew boost that needs both a fast (20 ns) and a
 slow (1 us) average of the output far from zero moves the integrator at 30 uA in either
 direction, so a run of identical bits does not start it, and the loop recovers from a
 step of the mean light between 5 and 500 uA within 10 us. From power-up with 500 uA
-of light the outputs settle within 10 us at every corner. A dark part is still short
-of its null when the tester raises TEST at 20 us, by 3.4 mV (ff_cold) to 13.1 mV
-(ss_hot) and 7.5 mV at tt (test_entry bench, CI run of commit 45a7434), because the loop is slowest with the sink near I_s. That
-offset moves every code alike, so it leaves the test-mode slope as it is.
+of light the outputs settle within 10 us at every corner. Without light the loop is
+slowest, with a time constant of up to about 45 us for the slowest of 20 fixed-seed
+parts at ss_hot, so the production test waits 250 us after power-up. A part that enters
+TEST earlier, as the test-entry bench does at 20 us, still passes the sequence, since a
+residual offset moves every code alike and leaves the test-mode slope as it is.
 
 
 Electrical characteristics
@@ -875,11 +881,10 @@ span between codes 15 and 0 over 300 us at ff_hot, hold bench, CI run of commit
 45a7434). VTH is therefore moved only while TEST is low, and every read starts from a
 fresh null.
 
-1. Power-up. Apply VDD and the 20 uA IREF, keep the photodiode dark, hold TEST and START
-   low and RST_N low for at least two clock cycles with CLK running, then raise RST_N.
-   Wait at least 20 us with TEST low, so the offset loop has nulled. The test-entry
-   testbench powers a dark part, raises TEST at 20 us and passes the sequence at every
-   corner.
+1. Power-up. Apply VDD and IREF (18 to 22 uA, its value known to the tester), keep the
+   photodiode dark, hold TEST and START low and RST_N low for at least two clock cycles
+   with CLK running, then raise RST_N. Wait at least 250 us with TEST low, so that the
+   slowest part's dark loop has nulled (five of its time constants at ss_hot).
 2. Read. A read at a threshold V runs as follows.
 
    a. With TEST low, set VTH to V and wait at least 20 us, and until VTH has settled
@@ -893,22 +898,22 @@ fresh null.
    decision is 1 when that output lies above V at that code. TEST is high for about
    2.5 us in each read.
 3. Search. Each of the eight decisions gets a bracket, which starts as the window from
-   VDD - 0.64 V to VDD. A read at V moves the low end of a bracket that contains V up
+   VDD - 0.70 V to VDD - 0.06 V. A read at V moves the low end of a bracket that holds V up
    to V where the decision is 1, and its high end down to V where it is 0, so one read
    narrows every bracket that holds V. The next read goes to the middle of the widest
    bracket, and the search ends when no bracket is wider than 5 mV. Each level is the
    middle of its bracket, within 2.5 mV. For example, at the typical corner (1.8 V)
-   the first read at 1.48 V returns 0 1 0 1 1 0 1 0 (RESULT[0] first), which leaves
-   four brackets from 1.16 to 1.48 V and four from 1.48 to 1.80 V. The search takes
-   25 to 31 reads in the tester bench's six samples (below), under 1 ms at 25 us a
-   read.
+   the first read is at 1.42 V, the middle of the window, and each decision that reads
+   1 there leaves its bracket from 1.42 to 1.74 V. The search takes 24 to 34 reads in
+   the tester bench's runs (below), under 1 ms at 22.5 us a read.
 4. Checks. The part fails when a decision contradicts an earlier read (a 1 at or above
    a threshold that read 0, or a 0 at or below one that read 1), or when a bracket
    ends at an edge of the window.
 5. Transimpedance. The test-mode transimpedance is the least-squares slope of
-   OUTP - OUTN against the DAC current (-75, -25, +25, +75 uA), which is
-   (-75 y0 - 25 y5 + 25 y10 + 75 y15) / 12500 uA^2 with y the differential levels in
-   volts. A comparator's offset moves its four levels alike and drops out of the slope.
+   OUTP - OUTN against the DAC current, which steps by 5 LSB about the held null
+   (-7.5, -2.5, +2.5 and +7.5 LSB), so it is
+   (-7.5 y0 - 2.5 y5 + 2.5 y10 + 7.5 y15) / (125 LSB) with y the differential levels in
+   volts and the LSB IREF/2 from the current that the tester forces (10 uA at 20 uA). A comparator's offset moves its four levels alike and drops out of the slope.
    In six fixed-seed samples at ff_hot and ss_cold the slope found by the search lies
    within 3.9 % of the same receiver's AC transimpedance at 10 MHz (rows
    tester_transimpedance and tester_pass, CI run of commit 45a7434). The testmode
@@ -933,7 +938,8 @@ VDD - 0.20 V (code 15, ff_cold), testmode bench on the same run.
 
 The tester testbench (``tester``) runs steps 2 to 6 on one receiver, with the
 comparators and every other block as transistors, at ff_hot and ss_cold with
-fixed-seed mismatch. It first takes the AC transimpedance of that receiver at 10 MHz
+fixed-seed mismatch at IREF of 20 uA and on the nominal part at 18 and 22 uA, and once
+from a dark power-up at ss_hot, where it runs step 1 with its 250 us wait. It first takes the AC transimpedance of that receiver at 10 MHz
 with TEST low, and then runs the search dark from the nulled operating point, with the
 full 20 us of TEST low before each read and VTH driven through 1 kohm onto 100 pF.
 Note that it drives the codes and STROBE from bench sources with the sequencer's timing
@@ -941,6 +947,8 @@ Note that it drives the codes and STROBE from bench sources with the sequencer's
 rather than co-simulating the RTL, and forms PASS from the decisions as the sequencer
 does. With the RTL co-simulated, the 50 MHz clock edges made each read about half as
 long again. The RTL's own sequence runs in the whole, test-entry and seq_cosim
-benches. The testbench does not run step 1 (the test-entry bench does), a slow tester
-source, comparator noise or the limits of step 7. Without mismatch a run costs about 1.1 CPU-minutes at
+benches. It places a breakpoint every 50 ps over the first 4 ns of each strobe, since
+a latch that regenerates over a coarse time step decides by its integration history
+near balance and reads contradictions that the circuit does not make. The testbench
+does not run a slow tester source, comparator noise or the limits of step 7. Without mismatch a run costs about 1.1 CPU-minutes at
 ff_hot (26 reads, ``signoff sim signoff/soatia.toml tester --corner ff_hot --samples 0``).

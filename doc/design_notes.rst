@@ -1020,3 +1020,145 @@ The other figures at the crossings: input noise 86.8 to 116.5 nA (slow transisto
 R, 85 C, against the 120 nA row), start-up 6.2 to 8.5 us (slow and cold at 1.98 V), loop
 cutoff 85 to 159 kHz and phase margin 74.3 degrees or more, peaking 0.41 dB at most,
 transimpedance 69.2 dBOhm or more, bandwidth 1034 MHz or more.
+
+Quiet sink for low light
+------------------------
+
+After revision 3 the sink's twelve units carried I_s and the mean light in weak
+inversion, so at 5 uA their noise was close to 2qI (57.6 nA at tt), and at 500 uA
+they carried about 42 uA each over 108 ohm with gm R near 0.4 (214 nA from the FETs at
+ff_hot). The sink is now two paths in parallel at IN.
+
+The fine path carries I_s and the light up to some tens of uA. It is two short devices
+(MF, W = 5 um, L = 0.15 um), each over its own 40 kohm of res_high_po, so R_s is
+20 kohm with about 0.4 V across it at 20 uA and its noise falls towards 4kT/R_s. A
+longer device lost its degeneration above about 150 MHz, because its source
+capacitance shorts R_s there (36.5 nA at tt with W = 30, L = 0.5; 19.2 nA now). The
+twelve units (MS[11:0], W = 10 nf = 2, L = 0.5) take the rest, each over its own
+6.6 kohm, so gm R is about 2 at 42 uA with 0.25 V across the resistor.
+
+The integrator drives the units' gates, and the fine gate (vfine) sits about 0.6 V
+above VSINK, so the units stay off until the fine path nears the top of its range. A
+single PMOS follower made the shift first, but it moved by -1.5 mV/K against the
+units' turn-on, so the units conducted at 5 uA when hot and the fine path ran out of
+range for low-offset parts when cold. The shift is now a PMOS follower (MHP) whose
+V_SG a matched PMOS diode (MHN) takes back, plus 5 uA through RH (about 105 kohm),
+filtered by CF (2.45 pF). The units' gates see VSINK through RU and CU (about 7 kohm
+and 4.9 pF), since without that filter the integrator's second stage put about 110 nA
+into IN at 500 uA.
+
+With the amplifier driving VSINK directly, the dark VSINK sat at 0.1 to 0.2 V, where
+the output mirror (MN4) starved. Low-offset parts at ss_hot then nulled up to 1.4 uA
+off, and some lost the loop. The integrator is now a Miller capacitor (CI[23:0], still
+59 pF, with RZ in series) around a 40 uA common-source stage (MCS with its load MCL),
+which holds MN4 at MN3's drain voltage. The slew boosts and the dark aid act on the
+stage's input (vx) with their polarity swapped. The eye bench with the integrator
+placed at the null holds vz as well as VSINK, because holding VSINK alone put the
+stage's input at a rail (-655 mV of mean differential).
+
+The loop's crossover follows the sink's conductance, about 1/R_s in the dark and
+about I/V_R at 500 uA. The fine path's lower conductance is made up by the loop
+amplifier's Gm (its tail is six bias units, about 10 uA, the pair still in weak
+inversion, and the output mirrors ratio 1 to 2), never by a smaller integrator, so the
+held drift, which goes as the leakage times the dark cutoff over Gm, stays as it was.
+
+The dark aid now compares a copy of one fine unit on vfine with a sixth of I_s. While
+it runs, one more finger joins the reference, so it starts below a third of I_s and
+lets go above two thirds, and it can never rest in its linear region at a part's null.
+It pushes with its own 5 uA, so that the filtered vfine can follow. In the dark run
+(bench dark, 20 fixed-seed samples at ss_hot) the aid is off in every sample, and the
+nulls run from 6.3 to 13.4 uA. The dark cutoff of the slowest sample is 3.5 kHz (a
+time constant of about 45 us, single loop runs at ss_hot), so the production test waits
+250 us from a dark power-up, five of those time constants.
+
+Attempts at the 90 nA budget at ff_hot (single noise runs on the extracted core, with
+the one-tail post-amplifier unless stated):
+
+======================================================  ==============================
+Attempt                                                 Input noise at ff_hot, 5 uA
+======================================================  ==============================
+One PMOS follower for the shift                         sink's part 30.0 nA (units
+                                                        conducting when hot)
+Fine device W = 30, L = 0.5                             sink's part 36.5 nA at tt
+Units at L = 1 instead of 0.5                           91.1 nA (units 15.7 nA)
+RH 5 % longer, R_REF twice as long                      90.1 nA
+RH 10 % longer, R_REF twice as long                     89.9 nA, with the shift out of
+                                                        range for low-offset parts at
+                                                        ss_hot, so not taken
+As built                                                90.6 nA
+======================================================  ==============================
+
+The units' part at 5 uA (8 to 16 nA) does not come from their current alone: longer
+units made it larger, which points at their capacitance at IN. R_f (61 nA), the lift
+(37.5 nA) and the post-amplifier's loads, degeneration and pair (36 nA together) make
+80 nA at ff_hot, and the fine path's resistor cannot fall below its 4kT/R_s, so the row
+input_noise_quiet stays open at ff_hot. The architecture plan's revision 4 keeps R_f as
+it is until the overload change bounds the input's swing.
+
+Post-amplifier tails at the middle of R_deg
+-------------------------------------------
+
+Each post-amplifier tail sat under one source with R_deg between the sources, so its
+noise current entered the differential, 38.6 of the 100.9 nA at tt. The two tail
+units (XMT[1:0], 180/0.5 each) now share one node at the middle of R_deg, and each half
+of R_deg is two 250 ohm units in parallel, so the pair is degenerated as before. A
+tail current at the middle splits equally and the pair rejects it: the tails now make
+0.7 to 1.0 nA. At full steer the tail sits as far below the on side's source as the
+off-side tail did before, so the headroom is that of the two tails. In the 1 mA eye
+its lowest voltage is 0.100 V at ss_cold and 0.119 V at ss_hot, against 0.090 and
+0.107 V before (single runs at commit b797221). The tails' output resistance no longer
+shunts the degeneration, which costs 0.2 dB of transimpedance, and THD at tt moves
+from -48.6 to -44.7 dBc (worst -40.0 dBc at ff_hot).
+
+Supply step at the slicer
+-------------------------
+
+After a 50 mV supply step OUT and ROUT move about 0.12 V/V at once, but INN followed
+ROUT only through R_REF and C_REF (145 ns), so OUTP - OUTN was 6.3 to 8.2 mV off 10 ns
+after the edge, while the row on OUT against ROUT was met. One of the eight equal
+C_REF units is now tied to VDD, so INN steps with the supply and the filter carries
+only the difference. The new row supply_step_slicer reads OUTP - OUTN from 10 ns after
+the edge: 0.19 to 2.0 mV over the corners (vddstep, commit b797221). In .noise VDD is
+an AC ground, and the input noise reads 93.364 nA at tt with that unit on VDD or on VSS.
+
+Model refused the faulted chain
+-------------------------------
+
+With the one-tail post-amplifier the model refused to run on the planted fault
+postamp_load_parallel at ff_hot: 7.7 % of the output noise lay above the 100 GHz sweep,
+against its 5 % limit. The old tails' noise had fallen fast above 10 GHz. Without it
+the top decade falls as f^-0.74 instead of f^-0.82, and the extrapolated tail grows.
+The fault was then reported unmeasured, which counts as not caught. The chain's output
+noise is now swept to 1 THz, which leaves 2.7 % above the sweep on the faulted copy,
+and the model reads 64.46 dBOhm there, below the row's 66 (single runs on a patched
+copy).
+
+Test mode against IREF
+----------------------
+
+The DAC's LSB is a copy of IREF, so it follows IREF one for one, while the
+transimpedance moves only about 3 % from 18 to 22 uA. A procedure that assumed 10 uA
+read 11.3 % at tt and 12.3 % at ff_hot with IREF at 22 uA. The tester forces IREF, so
+the procedure takes the LSB as IREF/2, and the testmode and tester decks take IREF as
+a parameter and fit the slope against codes at -7.5, -2.5, 2.5 and 7.5 LSB. At ss_hot
+with IREF at 22 uA OUTP at code 0 reaches 0.64 V below the supply, the old bottom of
+the search window, so the window now runs from VDD - 0.70 V to VDD - 0.06 V, and the
+comparator rows reach 0.71 V below the supply (level -0.2).
+
+Contradicting tester reads at ss_cold
+-------------------------------------
+
+With IREF at 18 or 22 uA the tester bench at ss_cold read levels that contradicted
+earlier reads, and the levels it found were off by up to 13.7 mV. The outputs
+repeated within 0.15 mV at every strobe and the null before each read within 0.08 mV,
+so the 20 us re-null was not the cause. The comparators were. In one read CMPP read 1
+with OUTP 6.6 mV below VTH, and in another 0 with OUTP 3.2 mV above it, although its
+drains split the right way. The transient ran with a 1 us maximum step, so the latch
+regenerated over steps of about 200 ps, and near balance the decision followed the
+integration history rather than the input. The comparator benches run at 100 ps or
+less and never showed it. The tester and repeatability decks now place breakpoints
+every 50 ps over the first 4 ns of each strobe, and the repeatability bench
+(tester_repeat, ss_cold, 18 uA, commit f05d6fc) reads no contradiction in 32 reads
+near the levels, against 18 without them. The circuit did not change. An unstrobed
+CMPN moved CMPP's threshold by under 0.02 mV, and the threshold stays within 3 mV over
+levels from 1.09 to 1.40 V, so kickback and a level-dependent offset are ruled out too.

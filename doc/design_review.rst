@@ -332,3 +332,103 @@ core, unless a line names another run.
      - slow_up stays below 10 mV through 72 ones and the PRBS15 runs at every corner
        while the fast detector fires; eye after the run 84.2 % (72 ones, 1 mA, ff_cold)
        or more (``make runs``, single runs)
+
+Revision 4
+----------
+
+The plan's revision 4 (a second noise pass, and a test mode referred to its reference)
+was read by one reviewer with no part in it, by hand (R22 to R25), and a reading of the
+landed design with cases run off the benches' own conditions added E1 to E6 (E6, a
+step of the mean light to 1 mA, belongs to the overload change and is not built yet).
+The "Now" column gives single ``signoff sim`` runs on the extracted core unless a line
+names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Now
+   * - R22
+     - The loop's crossover follows the sink's conductance, which the fine path and
+       the degenerated units spread over about 40 to 1 from dark to 500 uA, so either
+       the 500 uA cutoff passes 1 MHz at ff_cold or the dark loop slows.
+     - blocks loop_cutoff
+     - The units are driven from VSINK and the fine path from a shifted, filtered copy
+       of it; the amplifier's Gm comes from its tail current and a 1 to 2 output
+       mirror.
+     - loop_cutoff and loop_phase_margin at 5 and 500 uA; loop_cutoff_handover and
+       loop_phase_margin_handover at 15, 30 and 60 uA; loop_cutoff_dark; every corner
+     - 500 uA cutoff 568 kHz at ff_cold with 79 deg; dark cutoff 8.8 kHz or more
+       (ss_hot); slowest of 20 dark samples 3.5 kHz
+   * - R23
+     - A faster dark loop at the same Gm scales the held drift with it.
+     - blocks hold_drift
+     - Speed from the amplifier's tail current and mirror ratio; the integrator stays
+       59 pF.
+     - hold_drift at every corner
+     - 0.19 % at worst (ff_hot)
+   * - R24
+     - A faster low-light loop brings back its bump in the transimpedance.
+     - blocks peaking
+     - Both peaking rows held.
+     - peaking and peaking_ss_cold_high_supply
+     - 0.45 dB at worst
+   * - R25
+     - Kickback on VTH is too small to explain the contradicting tester reads.
+     - false cause
+     - A repeatability bench found the cause in the tester deck's time step at the
+       strobe; breakpoints every 50 ps over each strobe's first 4 ns.
+     - tester_repeat with rows tester_repeat_reads, tester_repeat_straddle and
+       tester_repeat_levels (ss_cold, 18 uA); tester rows at 18, 20 and 22 uA
+     - no contradicting read in 32 (18 without the breakpoints); the circuit did not
+       change
+   * - E1
+     - The noise bench ran at 5 uA only, unstated; at 500 uA the input noise was 259 nA
+       at ff_hot.
+     - costs margin
+     - Fine path and degenerated units; the bench's title and rows state the light.
+     - input_noise_quiet (5 uA, 90 nA) and input_noise_bright (500 uA, 200 nA), every
+       corner
+     - 5 uA: 76.1 nA at tt, 90.6 nA at ff_hot, which stays open; 500 uA: 175 nA at
+       ff_hot
+   * - E2
+     - OUTP - OUTN was 8.2 mV off 10 ns after a supply step at ss_hot.
+     - costs margin
+     - One C_REF unit of eight tied to VDD.
+     - supply_step_slicer at every corner
+     - 0.19 to 2.0 mV
+   * - E3
+     - The dark loop had not nulled at the tester's 20 us, and the tester bench always
+       started at the null.
+     - false result
+     - The procedure waits 250 us from a dark power-up, five time constants of the
+       slowest dark part at ss_hot.
+     - tester_power_up (ss_hot)
+     - see the closing CI run in the datasheet's production test section
+   * - E4
+     - The dark aid let go at 5 uA, about one sigma below the lowest dark null, with no
+       hysteresis.
+     - costs margin
+     - The aid compares a fine unit with I_s/6 and has hysteresis (on below a third
+       of I_s, off above two thirds).
+     - dark_aid_off (20 samples, ss_hot)
+     - off in all 20; nulls 6.3 to 13.4 uA
+   * - E5
+     - The test DAC's LSB follows IREF, so the test-mode error read 12.3 % at ff_hot
+       with IREF at 22 uA.
+     - blocks production test
+     - The procedure takes the LSB as IREF/2 from the current that the tester forces.
+     - testmode_iref (tt, ff_hot) and the tester rows at 18 and 22 uA
+     - testmode 2.14 % at worst; tester 1.89 % at worst, every read consistent
+   * - E6
+     - A step of the mean light from 5 uA to 1 mA drives IN above the supply while the
+       loop slews.
+     - blocks the overload mode
+     - Belongs to the overload change.
+     - not built yet
+     - open
