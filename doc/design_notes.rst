@@ -1082,14 +1082,19 @@ One PMOS follower for the shift                         sink's part 30.0 nA (uni
 Fine device W = 30, L = 0.5                             sink's part 36.5 nA at tt
 Units at L = 1 instead of 0.5                           91.1 nA (units 15.7 nA)
 RH 5 % longer, R_REF twice as long                      90.1 nA
-RH 10 % longer, R_REF twice as long                     89.9 nA, with the shift out of
-                                                        range for low-offset parts at
-                                                        ss_hot, so not taken
+RH 10 % longer, R_REF twice as long                     89.9 nA, but in 20 loop
+                                                        samples at ss_hot and 5 uA one
+                                                        part nulls 3.7 uA off, so not
+                                                        taken
 As built                                                90.6 nA
 ======================================================  ==============================
 
 The units' part at 5 uA (8 to 16 nA) does not come from their current alone: longer
-units made it larger, which points at their capacitance at IN. R_f (61 nA), the lift
+units made it larger, which points at their capacitance at IN. As built, one of 20
+loop samples at ss_hot and 5 uA (sample 6) also reads a residual of 2.94 uA, with an
+operating point that fell back to a transient one. The residual row is held at tt,
+where the worst of 20 is 0.53 uA, so this stays a note on the low-offset parts at
+ss_hot rather than a failed row. R_f (61 nA), the lift
 (37.5 nA) and the post-amplifier's loads, degeneration and pair (36 nA together) make
 80 nA at ff_hot, and the fine path's resistor cannot fall below its 4kT/R_s, so the row
 input_noise_quiet stays open at ff_hot. The architecture plan's revision 4 keeps R_f as
