@@ -19,6 +19,13 @@ def copy_case(folder):
     return folder
 
 
+def post_edited_cells(folder, old, new):
+    copy_case(folder)
+    cells = folder / "cells.spice"
+    cells.write_text(cells.read_text().replace(old, new))
+    return post("noise_post.py", ARGUMENTS, folder)
+
+
 def test_split_sums_power_of_each_group(tmp_path):
     run, figures = post("noise_post.py", ARGUMENTS, copy_case(tmp_path))
     assert run.returncode == 0, run.stderr
@@ -57,10 +64,7 @@ def test_lift_found_whichever_end_is_listed_first(tmp_path):
 
 
 def test_core_without_lift_fails(tmp_path):
-    copy_case(tmp_path)
-    cells = tmp_path / "cells.spice"
-    cells.write_text(cells.read_text().replace("X4 nb VSS VSS", "X4 nb OUT VSS"))
-    run, figures = post("noise_post.py", ARGUMENTS, tmp_path)
+    run, figures = post_edited_cells(tmp_path, "X4 nb VSS VSS", "X4 nb OUT VSS")
     assert run.returncode != 0
     assert "no lift" in run.stderr
     assert not figures
@@ -127,20 +131,14 @@ def test_missing_fine_path_fails(tmp_path):
 
 
 def test_postamp_without_tail_port_fails(tmp_path):
-    copy_case(tmp_path)
-    cells = tmp_path / "cells.spice"
-    cells.write_text(cells.read_text().replace("OUTP OUTN VTAIL", "OUTP OUTN VBIAS"))
-    run, figures = post("noise_post.py", ARGUMENTS, tmp_path)
+    run, figures = post_edited_cells(tmp_path, "OUTP OUTN VTAIL", "OUTP OUTN VBIAS")
     assert run.returncode != 0
     assert "no port VTAIL" in run.stderr
     assert not figures
 
 
 def test_missing_postamp_fails(tmp_path):
-    copy_case(tmp_path)
-    cells = tmp_path / "cells.spice"
-    cells.write_text(cells.read_text().replace(".subckt postamp", ".subckt other"))
-    run, figures = post("noise_post.py", ARGUMENTS, tmp_path)
+    run, figures = post_edited_cells(tmp_path, ".subckt postamp", ".subckt other")
     assert run.returncode != 0
     assert "no subcircuit postamp" in run.stderr
 
