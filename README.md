@@ -7,8 +7,9 @@ degenerated differential post-amplifier drives 150 fF of limiting-amplifier inpu
 each output. Main and replica TIA are drawn in Magic and simulated extracted. A
 resistor from each TIA input to ground lifts the outputs to the post-amplifier's input
 range without a noisy current source. An integrating offset loop sinks the mean
-photocurrent at the TIA input, so the outputs cross at zero differential from 10 uA to
-1 mA of light, and a slew boost in both directions settles it within 10 us of power-up
+photocurrent at the TIA input through a heavily degenerated fine path at low light and
+twelve degenerated units above it, so the sink stays quiet at every light level and the
+outputs cross at zero differential from 10 uA to 1 mA of light, and a slew boost in both directions settles it within 10 us of power-up
 or of a step in the mean light. For production test without light, a TEST pin holds the
 loop, a 4-bit current DAC steps the input, and two StrongARM comparators read the
 outputs against a tester threshold under a small SystemVerilog sequencer.
@@ -16,17 +17,17 @@ outputs against a tester threshold under a small SystemVerilog sequencer.
 ```
             VDD (photodiode cathode)
              |
-           [PD 250 fF]        test_dac (4 b, 10 uA LSB, cascoded, on in TEST)
+           [PD 250 fF]        test_dac (4 b, LSB IREF/2, cascoded, on in TEST)
              |                    |
    IN -------+--------------------+----------------+
              |                                     |
-        +----v--------------+          offset_loop sink: I_s + integrated correction
+        +----v--------------+          offset_loop sink: fine path + 12 units, I_s + light
         | tia_core   main   |--OUT-------------+          (held in TEST, plus a 75 uA test sink)
         | cascode, Rf, lift |                  v                     ^
-        |   replica + 250 fF|--ROUT--[RC]-->[postamp]--OUTP/OUTN--+--+ RC, OTA, 59 pF
+        |   replica + 250 fF|--ROUT--[RC]-->[postamp]--OUTP/OUTN--+--+ RC, OTA, Miller 59 pF
         +-------------------+                     150 fF each    +--> strongarm x2 (OUTP, OUTN vs VTH)
               RIN <--- offset_loop I_s sink
-   bias: 20 uA IREF -> VCAS, VBP, tails, VI0, test sink, DAC bias   soatia_seq: code, STROBE, RESULT, PASS
+   bias: IREF (18 to 22 uA) -> VCAS, VBP, tails, VI0, test sink, DAC bias   soatia_seq: code, STROBE, RESULT, PASS
 ```
 
 ## Results
