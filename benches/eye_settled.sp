@@ -44,8 +44,8 @@ set start_level = "$vsink_now"
 set mean_last = "0"
 set search_runs = "0"
 
-* null search, five runs at most; the last run is the measured one
-repeat 5
+* null search, six runs at most; the last run is the measured one
+repeat 6
   alterparam vsink_start = $vsink_now
   reset
   tran 25p 414n 0 50p
@@ -60,8 +60,8 @@ repeat 5
     break
   end
 
-  * OUTP - OUTN falls by about 1.8 V for every volt that VSINK rises, which sets the
-  * first step; the secant takes over from the second.
+  * OUTP - OUTN falls by 0.5 to 2 V for every volt that VSINK rises, steepest near
+  * the null, so the first step is a cautious one; the secant takes over from the second.
   let vsink_previous = $vsink_last
   let mean_previous = $mean_last
   if runs eq 1

@@ -917,10 +917,11 @@ Letting the loop null by itself would take tens of microseconds of 1 mA PRBS, so
 settled bench (``eye_settled``) starts the integrator at the null instead. Each run
 holds VSINK at a trial value through ``.ic`` for the operating point and then lets it
 go, and a secant search on the mean differential over the window (16 bits after the
-lead to the end of the second pattern) places it, at most five runs. The first step
-takes 0.55 V of VSINK for every volt of differential, which is about what the chain
-gives, and the search has ended within 0.5 mV after four runs at every corner run so
-far. The last run is the measured one. The same receiver then takes 10 uA (the
+lead to the end of the second pattern) places it, at most six runs. The first step
+takes 0.55 V of VSINK for every volt of differential. With the quiet sink the chain
+gives 0.5 to 2 V of differential a volt, steepest near the null, and at ff_cold five
+runs left the search 2.6 mV short (CI run of commit 39dc86a), so a sixth run is
+allowed. The last run is the measured one. The same receiver then takes 10 uA (the
 stimulus is the 1 mA one scaled by a parameter) from its own operating point for one
 pattern, for the common mode. Its project rows hold the mean differential within
 2 mV, the eye at 1 mA to 50 % and the common-mode shift to 50 mV, at every corner.

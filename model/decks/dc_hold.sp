@@ -17,6 +17,12 @@ cpd IN VDD 250f
 vsink sink 0 dc {sink_voltage}
 ihold IN 0 dc {sink_current}
 
+* The parked loop's Miller integrator has no DC state of its own, and the operating
+* point fell back to a transient one at some corners, so both of its ends are pinned.
+* Neither reaches IN while the sink is parked.
+vpin_sink xfront.xloop.vsink 0 dc 0.4
+vpin_x xfront.xloop.vx 0 dc 0.5
+
 .control
 dc ipd @low@ @fine_low@ @step@
 wrdata dc_hold_low.dat v(outp) v(outn) v(in)
