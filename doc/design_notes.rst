@@ -1127,8 +1127,23 @@ only the difference. The new row supply_step_slicer reads OUTP - OUTN from 10 ns
 the edge: 0.19 to 2.0 mV over the corners (vddstep, commit b797221). In .noise VDD is
 an AC ground, and the input noise reads 93.364 nA at tt with that unit on VDD or on VSS.
 
+With the quiet sink merged, the first clean-clone CI run (commit 39dc86a) read
+6.93 mV at ss_cold. The fine gate followed the supply almost one for one, 51 mV about
+2 us after the 50 mV step, because the PMOS sources on fbias (MHB, MHC and their
+diode MHD, 4 um units at L = 8) sat within their saturation voltage of VDD at the slow
+corner. The fine path's current then stepped, and the loop took it back over its own
+time constant. Every source on fbias now has 16 um units at the same ratios, and vfine
+moves by 16 mV. supply_step_slicer reads 1.2 to 2.0 mV and supply_step_core 0.8 to
+3.2 mV over the corners (single vddstep runs on the design of commit 9c37406).
+
 Model refused the faulted chain
 -------------------------------
+
+The model's DC hold deck parks the sink's drain on a source and lets the loop rail
+unseen. With the Miller integrator its operating point fell back to a transient one
+at ff_cold in the same CI run, and at tt once a node set was tried, so the deck now
+pins VSINK and the stage's input with two sources. Neither reaches IN while the sink
+is parked, and the levels table at tt reads a drift of 0 mV.
 
 With the one-tail post-amplifier the model refused to run on the planted fault
 postamp_load_parallel at ff_hot: 7.7 % of the output noise lay above the 100 GHz sweep,
