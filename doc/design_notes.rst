@@ -1087,10 +1087,29 @@ RH 10 % longer, R_REF twice as long                     89.9 nA, but in 20 loop
                                                         samples at ss_hot and 5 uA one
                                                         part nulls 3.7 uA off, so not
                                                         taken
-As built                                                90.6 nA
+As built (CI run of commit 0afc076)                     90.5 nA
 ======================================================  ==============================
 
-The units' part at 5 uA (8 to 16 nA) does not come from their current alone: longer
+Input noise over 1 to 500 MHz with the core extracted, and its sink and lift parts
+(CI run of commit 0afc076):
+
+==========================  =======  ========  =======  ========  =======
+nA                          tt       ss_cold   ss_hot   ff_cold   ff_hot
+==========================  =======  ========  =======  ========  =======
+Input noise, 5 uA mean      76.1     63.4      80.3     71.4      90.5
+Fine path, 5 uA             19.2     16.7      19.9     18.2      21.6
+Units, 5 uA                 8.0      4.6       11.5     3.2       11.7
+Lift, 5 uA                  32.3     27.2      32.8     31.1      37.5
+Input noise, 500 uA mean    148.6    124.8     151.2    144.5     174.2
+Units, 500 uA               119.4    101.4     122.4    114.3     137.5
+==========================  =======  ========  =======  ========  =======
+
+The post-amplifier's tails make 0.7 to 1.1 nA at every corner. The loop's low cutoff
+reads 11.8 to 16.2 kHz at 5 uA, 43 to 283 kHz at the hand-over (15, 30 and 60 uA) and
+336 to 559 kHz at 500 uA (ff_cold), with a phase margin of 79 deg or more; without
+light it is 8.3 kHz at ss_hot and 11.2 kHz at tt (same run).
+
+The units' part at 5 uA (3 to 12 nA) does not come from their current alone: longer
 units made it larger, which points at their capacitance at IN. As built, one of 20
 loop samples at ss_hot and 5 uA (sample 6) also reads a residual of 2.94 uA, with an
 operating point that fell back to a transient one. The residual row is held at tt,

@@ -340,8 +340,8 @@ The plan's revision 4 (a second noise pass, and a test mode referred to its refe
 was read by one reviewer with no part in it, by hand (R22 to R25), and a reading of the
 landed design with cases run off the benches' own conditions added E1 to E6 (E6, a
 step of the mean light to 1 mA, belongs to the overload change and is not built yet).
-The "Now" column gives single ``signoff sim`` runs on the extracted core unless a line
-names the CI run.
+The "Now" column gives figures from the CI run of commit 0afc076 (``.ci/run`` on a
+clean clone), extracted core, unless a line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -363,21 +363,22 @@ names the CI run.
        mirror.
      - loop_cutoff and loop_phase_margin at 5 and 500 uA; loop_cutoff_handover and
        loop_phase_margin_handover at 15, 30 and 60 uA; loop_cutoff_dark; every corner
-     - 500 uA cutoff 568 kHz at ff_cold with 79 deg; dark cutoff 8.8 kHz or more
-       (ss_hot); slowest of 20 dark samples 3.5 kHz
+     - 500 uA cutoff 559 kHz at ff_cold, phase margin 79.0 deg or more; dark cutoff
+       8.3 kHz or more (ss_hot); slowest of 20 dark samples at ss_hot 3.5 kHz (single
+       loop runs before the merge)
    * - R23
      - A faster dark loop at the same Gm scales the held drift with it.
      - blocks hold_drift
      - Speed from the amplifier's tail current and mirror ratio; the integrator stays
        59 pF.
      - hold_drift at every corner
-     - 0.19 % at worst (ff_hot)
+     - 0.30 % at worst (ff_cold)
    * - R24
      - A faster low-light loop brings back its bump in the transimpedance.
      - blocks peaking
      - Both peaking rows held.
      - peaking and peaking_ss_cold_high_supply
-     - 0.45 dB at worst
+     - 0.44 dB at worst, also at ss_cold with 1.98 V
    * - R25
      - Kickback on VTH is too small to explain the contradicting tester reads.
      - false cause
@@ -385,8 +386,8 @@ names the CI run.
        strobe; breakpoints every 50 ps over each strobe's first 4 ns.
      - tester_repeat with rows tester_repeat_reads, tester_repeat_straddle and
        tester_repeat_levels (ss_cold, 18 uA); tester rows at 18, 20 and 22 uA
-     - no contradicting read in 32 (18 without the breakpoints); the circuit did not
-       change
+     - no contradicting read in 32, scatter 0.011 mV (18 contradictions without the
+       breakpoints, single run); the circuit did not change
    * - E1
      - The noise bench ran at 5 uA only, unstated; at 500 uA the input noise was 259 nA
        at ff_hot.
@@ -394,14 +395,14 @@ names the CI run.
      - Fine path and degenerated units; the bench's title and rows state the light.
      - input_noise_quiet (5 uA, 90 nA) and input_noise_bright (500 uA, 200 nA), every
        corner
-     - 5 uA: 76.1 nA at tt, 90.6 nA at ff_hot, which stays open; 500 uA: 175 nA at
-       ff_hot
+     - 5 uA: 76.1 nA at tt, 90.5 nA at ff_hot, which stays open; 500 uA: 148.6 nA at
+       tt, 174.2 nA at ff_hot
    * - E2
      - OUTP - OUTN was 8.2 mV off 10 ns after a supply step at ss_hot.
      - costs margin
      - One C_REF unit of eight tied to VDD.
      - supply_step_slicer at every corner
-     - 0.19 to 2.0 mV
+     - 0.15 to 1.95 mV
    * - E3
      - The dark loop had not nulled at the tester's 20 us, and the tester bench always
        started at the null.
@@ -409,7 +410,7 @@ names the CI run.
      - The procedure waits 250 us from a dark power-up, five time constants of the
        slowest dark part at ss_hot.
      - tester_power_up (ss_hot)
-     - see the closing CI run in the datasheet's production test section
+     - passes; 0.02 mV from the null when TEST first rises (nominal part)
    * - E4
      - The dark aid let go at 5 uA, about one sigma below the lowest dark null, with no
        hysteresis.
@@ -417,14 +418,14 @@ names the CI run.
      - The aid compares a fine unit with I_s/6 and has hysteresis (on below a third
        of I_s, off above two thirds).
      - dark_aid_off (20 samples, ss_hot)
-     - off in all 20; nulls 6.3 to 13.4 uA
+     - off in all 20; nulls 6.3 to 13.4 uA (single run before the merge)
    * - E5
      - The test DAC's LSB follows IREF, so the test-mode error read 12.3 % at ff_hot
        with IREF at 22 uA.
      - blocks production test
      - The procedure takes the LSB as IREF/2 from the current that the tester forces.
      - testmode_iref (tt, ff_hot) and the tester rows at 18 and 22 uA
-     - testmode 2.14 % at worst; tester 1.89 % at worst, every read consistent
+     - testmode 2.27 % at worst; tester 2.28 % at worst, every read consistent
    * - E6
      - A step of the mean light from 5 uA to 1 mA drives IN above the supply while the
        loop slews.
