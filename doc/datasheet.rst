@@ -943,8 +943,8 @@ drawn core, which ``doc/layout_plot.py`` draws from the GDS.
 
 .. figure:: noise_density.png
 
-   Input-referred noise density, 1 to 500 MHz, at the five corners (noise bench; the
-   photodiode's shot noise left out).
+   Input-referred noise density, 1 to 500 MHz, at the five corners (noise bench at 5 uA
+   of mean light; the photodiode's shot noise left out).
 
 .. figure:: test_transfer.png
 
