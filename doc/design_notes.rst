@@ -1202,3 +1202,16 @@ every 50 ps over the first 4 ns of each strobe, and the repeatability bench
 near the levels, against 18 without them. The circuit did not change. An unstrobed
 CMPN moved CMPP's threshold by under 0.02 mV, and the threshold stays within 3 mV over
 levels from 1.09 to 1.40 V, so kickback and a level-dependent offset are ruled out too.
+
+Dark power-up before the first read
+-----------------------------------
+
+Without light the fine path carries I_s alone and the loop is at its slowest. The
+slowest of 20 fixed-seed parts at ss_hot has a dark cutoff of 3.5 kHz, a time constant
+of about 45 us (single loop runs before the merge), so the production test waits
+250 us, five of those time constants, before TEST first rises. The tester bench's
+powerup mode ramps the supply, keeps the part dark, waits that long and runs the whole
+procedure. At ss_hot the nominal part is 0.02 mV from its null when TEST first rises,
+and the procedure passes in 36 reads (row tester_power_up, CI run of commit 0afc076).
+The test-entry bench still raises TEST at 20 us and passes at every corner, since an
+offset left at that time moves every code alike.
