@@ -1215,3 +1215,35 @@ procedure. At ss_hot the nominal part is 0.02 mV from its null when TEST first r
 and the procedure passes in 36 reads (row tester_power_up, CI run of commit 0afc076).
 The test-entry bench still raises TEST at 20 us and passes at every corner, since an
 offset left at that time moves every code alike.
+
+CPU cost after revision 4
+-------------------------
+
+The clean-clone CI run of commit 0afc076 took 9858 s of user and 96 s of system time,
+166 CPU-minutes, in 27.9 minutes on 8 cores, against the plan's 120. The machine of
+this run is slower than the one that timed commit d434731 at 86 CPU-minutes: the same
+commit took 8102 s of user and 79 s of system time here, 136 CPU-minutes, in 24.9
+minutes. The budget is therefore missed on this machine before the revision too, and
+stays open in ``signoff/pending``. Run times a bench, read from the run folders of the
+two runs (wall time of each run with eight in parallel, so an estimate):
+
+===========================  =====  ========  =====  ========
+Bench                        Runs   CPU-min   Runs   CPU-min
+                             d434731          0afc076
+===========================  =====  ========  =====  ========
+tester                           6      13.0     11      41.8
+eye_settled                      5      22.6      5      22.4
+eye                              5      21.2      5      22.3
+postamp_load_parallel fault      6      24.0      6      16.0
+model                            5      20.3      5      10.2
+whole                            5       7.9      5       8.1
+lightstep                        5       6.9      5       7.1
+loop                            30       3.7     50       6.4
+dark (new)                       -         -     20       3.5
+tester_repeat (new)              -         -      1       2.4
+all benches                                143.5            170.1
+===========================  =====  ========  =====  ========
+
+The tester's new rows at 18 and 22 uA and its dark power-up run add five runs, and each
+run takes about 75 % longer than before, which is not traced yet. The model got
+cheaper once its DC hold pinned the parked integrator.
