@@ -127,7 +127,8 @@ Operating conditions
      - 100 ps edges, 2^7-1 PRBS in the eye benches
    * - Mean photocurrent
      - dark to 500 uA
-     - the offset loop's figures hold at 5 uA and 500 uA
+     - the offset loop's rows run dark and at 5, 15, 30, 60 and 500 uA; the noise rows
+       at 5 and 500 uA
    * - Load on OUTP and OUTN
      - 150 fF each
      - the limiting amplifier's input
