@@ -1244,6 +1244,10 @@ tester_repeat (new)              -         -      1       2.4
 all benches                                143.5            170.1
 ===========================  =====  ========  =====  ========
 
+The clean-clone CI run of commit d194c18, which differs from 0afc076 in documents and
+the results script alone, took 8807 s of user and 88 s of system time, 148
+CPU-minutes, in 26.0 minutes, so two runs of the same benches differ by about 10 % here.
+
 The tester's new rows at 18 and 22 uA and its dark power-up run add five runs, and each
 run takes about 75 % longer than before, which is not traced yet. The model got
 cheaper once its DC hold pinned the parked integrator.
