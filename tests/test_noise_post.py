@@ -63,10 +63,14 @@ def test_lift_found_whichever_end_is_listed_first(tmp_path):
     assert figures["lift_na"] == pytest.approx(25.0, rel=1e-5)
 
 
-def test_core_without_lift_fails(tmp_path):
-    run, figures = post_edited_cells(tmp_path, "X4 nb VSS VSS", "X4 nb OUT VSS")
+@pytest.mark.parametrize("old, new, message", [
+    ("X4 nb VSS VSS", "X4 nb OUT VSS", "no lift"),
+    ("OUTP OUTN VTAIL", "OUTP OUTN VBIAS", "no port VTAIL"),
+])
+def test_broken_netlist_fails(tmp_path, old, new, message):
+    run, figures = post_edited_cells(tmp_path, old, new)
     assert run.returncode != 0
-    assert "no lift" in run.stderr
+    assert message in run.stderr
     assert not figures
 
 
@@ -86,14 +90,15 @@ def test_garbled_entry_fails(tmp_path):
     assert "is not a number" in run.stderr or "cannot read" in run.stderr
 
 
-def test_device_without_entry_fails(tmp_path):
+@pytest.mark.parametrize("device", ["xms2", "xmtb"])
+def test_device_without_entry_fails(tmp_path, device):
     copy_case(tmp_path)
     listing = tmp_path / "noise_devices.txt"
-    lines = [line for line in listing.read_text().splitlines() if ".xms2." not in line]
+    lines = [line for line in listing.read_text().splitlines() if f".{device}." not in line]
     listing.write_text("\n".join(lines) + "\n")
     run, _ = post("noise_post.py", ARGUMENTS, tmp_path)
     assert run.returncode != 0
-    assert "xms2 has no noise entries" in run.stderr
+    assert f"{device} has no noise entries" in run.stderr
 
 
 def test_without_run_folder_fails():
@@ -130,24 +135,8 @@ def test_missing_fine_path_fails(tmp_path):
     assert not figures
 
 
-def test_postamp_without_tail_port_fails(tmp_path):
-    run, figures = post_edited_cells(tmp_path, "OUTP OUTN VTAIL", "OUTP OUTN VBIAS")
-    assert run.returncode != 0
-    assert "no port VTAIL" in run.stderr
-    assert not figures
-
 
 def test_missing_postamp_fails(tmp_path):
     run, figures = post_edited_cells(tmp_path, ".subckt postamp", ".subckt other")
     assert run.returncode != 0
     assert "no subcircuit postamp" in run.stderr
-
-
-def test_tail_without_entry_fails(tmp_path):
-    copy_case(tmp_path)
-    listing = tmp_path / "noise_devices.txt"
-    lines = [line for line in listing.read_text().splitlines() if ".xmtb." not in line]
-    listing.write_text("\n".join(lines) + "\n")
-    run, _ = post("noise_post.py", ARGUMENTS, tmp_path)
-    assert run.returncode != 0
-    assert "xmtb has no noise entries" in run.stderr
