@@ -35,6 +35,8 @@ SCHEMATIC_BENCHES = {"strongarm_decide", "strongarm_cin", "strongarm_offset", "t
                      "test_dac_enable", "fingers"}
 SOURCES = {"model": "model, block runs with the extracted core", "logic": "RTL and gates in Icarus",
            "flow": "OpenROAD flow", "seq_cosim": "RTL in d_cosim, behavioural comparators"}
+# what a locked row's words leave out of its conditions, added where the tables name it
+CONDITIONS = {"peaking": "5 uA mean photocurrent"}
 # a measure line goes on after its value ("from=", "at="), so only a space or the end may follow it
 NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
@@ -130,7 +132,8 @@ def characteristics(run):
             state = "missed, listed in signoff/pending"
         else:
             raise ResultsError(f"row {name} failed and is not listed in signoff/pending")
-        table.append(dict(about=row["about"], limit=limit_text(row),
+        about = ", ".join([row["about"]] + ([CONDITIONS[name]] if name in CONDITIONS else []))
+        table.append(dict(about=about, limit=limit_text(row),
                           tt=fmt(max(typical, key=lambda v: badness(row, v))) if typical else "-",
                           worst=fmt(worst), where=worst_where,
                           source=source(row["figure"].split(".")[0]), status=state))
