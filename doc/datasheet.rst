@@ -128,7 +128,8 @@ Operating conditions
    * - Mean photocurrent
      - dark to 500 uA
      - the offset loop's rows run dark and at 5, 15, 30, 60 and 500 uA; the noise rows
-       at 5 and 500 uA
+       at 5 and 500 uA; the peaking rows at 5 uA (also at ss_cold with 1.98 V) and at
+       60, 150, 300 and 500 uA, and at 500 uA over the supply and temperature crossings
    * - Load on OUTP and OUTN
      - 150 fF each
      - the limiting amplifier's input
@@ -142,29 +143,37 @@ Operating conditions
 Normal operation
 ----------------
 
-The TIA's input rests at V_GS(M1), about 0.76 V at the typical corner. A lift of
-7.5 kohm from each input to VSS draws about 100 uA through the 3 kohm feedback resistor,
-and the sink's standing current I_s (10 uA) adds to it, so the output and its replica's
-rest near 1.1 V. Lift and feedback resistor are made of one unit, so that level moves
-with V_GS(M1) alone over the corners. A PMOS source beside each load resistor carries
-about 1 mA of M1's current. The post-amplifier compares the main output with the
-replica, low-pass filtered at about 1.2 MHz (R_REF with 7.3 pF, an eighth of it to VDD
-so that a supply step reaches both inputs alike), and its outputs rest 0.33 to 0.41 V
-below the supply. Its two tail units share the middle of the degeneration resistor, so
-their noise is common mode. The offset loop filters OUTP and OUTN at about 3.5 MHz,
-integrates their difference on 59 pF in a Miller stage and drives the main sink, which
-carries the mean photocurrent plus I_s, so OUTP - OUTN rests at zero. The sink is a
-fine path of 20 kohm degeneration for I_s and low light, and twelve units that take
-over above a few tens of uA, so its noise stays near that of its resistors at every
-light level. A slew boost that needs both a fast (20 ns) and a
-slow (1 us) average of the output far from zero moves the integrator at 30 uA in either
-direction, so a run of identical bits does not start it, and the loop recovers from a
-step of the mean light between 5 and 500 uA within 10 us. From power-up with 500 uA
-of light the outputs settle within 10 us at every corner. Without light the loop is
-slowest, with a time constant of up to about 45 us for the slowest of 20 fixed-seed
-parts at ss_hot, so the production test waits 250 us after power-up. A part that enters
-TEST earlier, as the test-entry bench does at 20 us, still passes the sequence, since a
-residual offset moves every code alike and leaves the test-mode slope as it is.
+The TIA's input rests at V_GS(M1), about 0.76 V at the typical corner. A lift of 7.5
+kohm from each input to VSS draws about 100 uA through the 3 kohm feedback resistor, and
+the sink's standing current I_s (10 uA) adds to it, so the output and its replica's rest
+near 1.1 V. Lift and feedback resistor are made of one unit, so that level moves with
+V_GS(M1) alone over the corners. A PMOS source beside each load resistor carries about 1
+mA of M1's current. The post-amplifier compares the main output with the replica, low-
+pass filtered at about 1.2 MHz (R_REF with 7.3 pF, an eighth of it to VDD so that a
+supply step reaches both inputs alike), and its outputs rest 0.33 to 0.41 V below the
+supply. Its two tail units share the middle of the degeneration resistor, so their noise
+is common mode. The offset loop filters OUTP and OUTN at about 3.5 MHz, integrates their
+difference on 59 pF in a Miller stage and drives the main sink, which carries the mean
+photocurrent plus I_s, so OUTP - OUTN rests at zero. The sink is a fine path of 20 kohm
+degeneration for I_s and low light, and twelve units that take over above a few tens of
+uA, so its noise stays near that of its resistors at every light level. The units raise
+the loop's crossover with the light, so once they carry a few uA each, part way through
+the hand-over, the loop amplifier's pair is degenerated and its Gm halves. The crossover
+at 500 uA then stays at 190 to 330 kHz, well below the filter's and mirrors' poles, and
+the loop lifts the transimpedance below 10 MHz by 1.2 dB at most. A slew boost that
+needs both a fast (20 ns) and a slow (1 us) average of the output far from zero moves
+the integrator at 30 uA in either direction, so a run of identical bits does not start
+it. From power-up with 500 uA of light, and after a rise of the mean light from 5 to 500
+uA, the outputs settle within 10 us at every corner. After a step of the mean light
+between 5 and 500 uA in either direction a 10 uA eye is open again within 10 us. After a
+fall from 500 to 5 uA, however, the outputs can take longer than 10 us to settle within
+5 mV, because the last part of the fall is left to the loop's slow linear tail at 5 uA:
+over the two 10 uA patterns that end 10 us after the fall, OUTP - OUTN averages -4.2 to
+-11.5 mV at the five corners (lightstep bench). Without light the loop is slowest, with
+a time constant of up to about 45 us for the slowest of 20 fixed-seed parts at ss_hot,
+so the production test waits 250 us after power-up. A part that enters TEST earlier, as
+the test-entry bench does at 20 us, still passes the sequence, since a residual offset
+moves every code alike and leaves the test-mode slope as it is.
 
 
 Electrical characteristics
@@ -180,7 +189,7 @@ tools. A row marked missed is listed, with its reason, in signoff/pending.
 
 .. results table: generated by doc/results.py; do not edit by hand
 
-Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23, 27.9 minutes and 166 CPU-minutes on 8 cores).
+Figures from the CI run of commit d7437c2 (.ci/run on a clean clone, 2026-12-23, 55.7 minutes and 314 CPU-minutes on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -206,10 +215,10 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
      - ss_hot
      - extracted core, other blocks schematic
      - met
-   * - Peaking of the transimpedance above its 10 MHz value
+   * - Peaking of the transimpedance above its 10 MHz value, 5 uA mean photocurrent
      - at most 1.5 dB
-     - 0.4153
-     - 0.442
+     - 0.4095
+     - 0.4372
      - ff_cold
      - extracted core, other blocks schematic
      - met
@@ -229,22 +238,22 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
      - met
    * - THD at 150 uA peak-to-peak, 50 MHz
      - at most -30 dBc
-     - -44.72
-     - -40.01
+     - -44.74
+     - -40
      - ff_hot
      - extracted core, other blocks schematic
      - met
    * - Output common-mode shift, 10 uA against 1 mA PRBS
      - at most 50 mV
-     - 0.7124
-     - 12.24
+     - 0.5478
+     - 12.13
      - ss_hot
      - extracted core, other blocks schematic
      - met
    * - Vertical eye opening at 1 mA peak-to-peak, share of the differential swing
      - at least 50 %
-     - 93.35
-     - 85.77
+     - 93.13
+     - 85.84
      - ff_cold
      - extracted core, other blocks schematic
      - met
@@ -257,37 +266,37 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
      - met
    * - Low cutoff set by the offset loop, at 5 uA and 500 uA mean photocurrent
      - at most 1000 kHz
-     - 425.3
-     - 558.6
+     - 242.2
+     - 324.6
      - ff_cold iavg=0.0005
      - extracted core, other blocks schematic
      - met
    * - Phase margin of the offset loop, at 5 uA and 500 uA mean photocurrent
      - at least 60 deg
-     - 82.78
-     - 78.99
+     - 86.71
+     - 83.69
      - ff_hot iavg=0.0005
      - extracted core, other blocks schematic
      - met
    * - Power-up to a settled output, 500 uA mean photocurrent
      - at most 10 us
-     - 7.249
-     - 7.391
+     - 8.244
+     - 8.67
      - ss_hot
      - extracted core, other blocks schematic
      - met
    * - Test-mode transimpedance against the AC value, untrimmed
      - at most 10 %
-     - 1.078
-     - 2.153
+     - 1.069
+     - 2.142
      - ff_hot
      - extracted core, other blocks schematic
      - met
    * - Test-mode transimpedance against the AC value, fixed-seed mismatch
      - at most 10 %
      - -
-     - 4.536
-     - tt sample 12
+     - 2.621
+     - tt sample 19
      - extracted core, other blocks schematic
      - met
    * - Supply current, test circuits off
@@ -313,22 +322,22 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
      - met
    * - Model bandwidth against the extracted core
      - at most 10 %
-     - 4.428
-     - 5.767
+     - 4.425
+     - 5.763
      - ff_hot
      - model, block runs with the extracted core
      - met
    * - Sensitivity at 1e-9 BER, 2^15-1 PRBS, from the model
      - at most 5 uApp
-     - 2.275
-     - 2.731
+     - 2.274
+     - 2.73
      - ff_hot
      - model, block runs with the extracted core
      - stretch, met
    * - Overload (1 mA) over sensitivity, from the model
      - at least 46 dB
      - 52.86
-     - 51.27
+     - 51.28
      - ff_hot
      - model, block runs with the extracted core
      - stretch, met
@@ -369,37 +378,51 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
      - met
    * - Mean OUTP - OUTN over the measured 1 mA patterns, integrator at the null
      - at least -2, at most 2 mV
-     - 0.4179
-     - 0.4179
-     - tt
+     - 0.3615
+     - -0.5147
+     - ff_hot
      - extracted core, other blocks schematic
      - met
    * - Vertical eye opening at 1 mA peak-to-peak after the loop has nulled
      - at least 50 %
-     - 94.16
-     - 90.08
+     - 94.15
+     - 90.06
      - ff_hot
      - extracted core, other blocks schematic
      - met
    * - Output common-mode shift, 10 uA against 1 mA PRBS, after the loop has nulled
      - at most 50 mV
-     - 6.775
-     - 14.84
+     - 6.765
+     - 14.86
      - ss_hot
      - extracted core, other blocks schematic
      - met
    * - Offset-loop residual at zero differential, input-referred, 5 uA mean, fixed-seed mismatch
      - at most 1 uA
      - -
-     - 0.6293
+     - 0.6415
      - tt iavg=5e-06 sample 15
      - extracted core, other blocks schematic
      - met
-   * - Peaking of the transimpedance, slow transistors at -40 C and 1.98 V
+   * - Peaking of the transimpedance, slow transistors at -40 C and 1.98 V, 5 uA mean photocurrent
      - at most 1.5 dB
      - -
-     - 0.4443
+     - 0.4377
      - ss_cold vdd=1.98
+     - extracted core, other blocks schematic
+     - met
+   * - Peaking of the transimpedance above its 10 MHz value, 60 to 500 uA mean photocurrent
+     - at most 1.5 dB
+     - 0.9785
+     - 1.124
+     - ss_cold iavg=0.0005
+     - extracted core, other blocks schematic
+     - met
+   * - Peaking of the transimpedance, 500 uA mean photocurrent, supply and temperature crossings
+     - at most 1.5 dB
+     - 1.093
+     - 1.169
+     - ss_cold iavg=0.0005 temp=-40 vdd=1.98
      - extracted core, other blocks schematic
      - met
    * - OUT against ROUT after a 50 mV supply step in 1 ns, from 1 ns after the edge
@@ -411,7 +434,7 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
      - met
    * - OUTP - OUTN against its level before a 50 mV supply step in 1 ns, from 10 ns after the edge
      - at most 5 mV
-     - 1.238
+     - 1.237
      - 1.951
      - ss_cold
      - extracted core, other blocks schematic
@@ -425,29 +448,29 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
      - missed, listed in signoff/pending
    * - Input-referred noise current, 1 to 500 MHz, rms, 500 uA mean photocurrent
      - at most 200 nA
-     - 148.6
-     - 174.2
+     - 148.5
+     - 174.1
      - ff_hot iavg=0.0005
      - extracted core, other blocks schematic
      - met
    * - Low cutoff set by the offset loop, 15, 30 and 60 uA mean photocurrent
      - at most 1000 kHz
-     - 219.5
-     - 283.3
-     - ss_cold iavg=6e-05
+     - 124.4
+     - 240.9
+     - ff_cold iavg=6e-05
      - extracted core, other blocks schematic
      - met
    * - Phase margin of the offset loop, 15, 30 and 60 uA mean photocurrent
      - at least 60 deg
-     - 85.31
-     - 83.96
+     - 86.53
+     - 84.93
      - ff_cold iavg=6e-05
      - extracted core, other blocks schematic
      - met
    * - Low cutoff set by the offset loop without light
      - at least 7 kHz
-     - 11.17
-     - 8.309
+     - 10.91
+     - 8.094
      - ss_hot iavg=0
      - extracted core, other blocks schematic
      - met
@@ -460,8 +483,8 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
      - met
    * - Eye at 10 uA pp PRBS 10 us after the mean light steps 5 to 500 uA and after it steps back
      - at least 1 %
-     - 86.96
-     - 84.16
+     - 88.57
+     - 86.07
      - ss_cold
      - extracted core, other blocks schematic
      - met
@@ -572,16 +595,16 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
      - met
    * - Drift of OUTP - OUTN over 300 us with TEST held, share of the code span
      - at most 1 %
-     - 0.08722
-     - 0.3044
+     - 0.08762
+     - 0.3032
      - ff_cold
      - extracted core, other blocks schematic
      - met
    * - Test-mode transimpedance found by the tester procedure against the same receiver's AC value, fixed-seed mismatch
      - at most 10 %
      - -
-     - 5.402
-     - ff_hot sample 3
+     - 4.032
+     - ff_hot sample 2
      - extracted core, other blocks schematic
      - met
    * - Tester procedure: PASS at the threshold found by the comparators, and no read against an earlier one
@@ -593,15 +616,15 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
      - met
    * - Test-mode transimpedance against the AC value, IREF at 18 and 22 uA, LSB taken as IREF/2
      - at most 10 %
-     - 1.25
-     - 2.273
+     - 1.242
+     - 2.254
      - ff_hot iref=1.8e-05
      - extracted core, other blocks schematic
      - met
    * - Test-mode transimpedance found by the tester procedure, IREF at 18 and 22 uA, LSB taken as IREF/2
      - at most 10 %
      - -
-     - 2.282
+     - 2.273
      - ff_hot iref=1.8e-05
      - extracted core, other blocks schematic
      - met
@@ -636,7 +659,7 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
    * - Read-to-read scatter of OUTP at code 10 and OUTN at code 5 after the 20 us re-null
      - at most 1 mV
      - -
-     - 0.01134
+     - 0.01294
      - ss_cold iref=1.8e-05
      - extracted core, other blocks schematic
      - met
@@ -650,7 +673,7 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
    * - Mid-band transimpedance at 10 MHz predicted by the model from its block runs
      - at least 66 dBOhm
      - 71.86
-     - 70.03
+     - 70.04
      - ff_hot
      - model, block runs with the extracted core
      - met
@@ -678,7 +701,7 @@ they are static, and the benches run the whole circuit with its loop.
 
 .. model beside: generated by doc/results.py; do not edit by hand
 
-Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23, 27.9 minutes and 166 CPU-minutes on 8 cores); printed, not judged.
+Figures from the CI run of commit d7437c2 (.ci/run on a clean clone, 2026-12-23, 55.7 minutes and 314 CPU-minutes on 8 cores); printed, not judged.
 
 .. list-table::
    :header-rows: 1
@@ -701,32 +724,32 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
    * - tt
      - compression at 150 uApp
      - 0.9875
-     - 0.9867
+     - 0.9872
      - thd: fundamental at 50 MHz over Zt(10 MHz)
    * - tt
      - THD at 150 uApp (dBc)
      - -49.77
-     - -44.72
+     - -44.74
      - thd at 50 MHz; the model's is static
    * - tt
      - compression at 1 mApp
      - 0.3678
-     - 0.3737
+     - 0.3746
      - eye: mean swing at 1 mA over 100 times that at 10 uA
    * - tt
      - common-mode shift at 1 mApp (mV)
      - 13.94
-     - 0.7124
+     - 0.5478
      - eye: 1 mA PRBS against 10 uA
    * - tt
      - low cutoff at 5 uA (kHz)
-     - 13.69
-     - 13.69
+     - 13.37
+     - 13.37
      - loop
    * - ss_cold
      - transimpedance at 10 MHz (dBOhm)
      - 73.18
-     - 72.61
+     - 72.62
      - ac
    * - ss_cold
      - -3 dB bandwidth (MHz)
@@ -736,27 +759,27 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
    * - ss_cold
      - compression at 150 uApp
      - 0.9827
-     - 0.9839
+     - 0.9843
      - thd: fundamental at 50 MHz over Zt(10 MHz)
    * - ss_cold
      - THD at 150 uApp (dBc)
      - -45.25
-     - -43.83
+     - -44
      - thd at 50 MHz; the model's is static
    * - ss_cold
      - compression at 1 mApp
      - 0.2845
-     - 0.2811
+     - 0.2809
      - eye: mean swing at 1 mA over 100 times that at 10 uA
    * - ss_cold
      - common-mode shift at 1 mApp (mV)
      - 27.06
-     - 6.854
+     - 6.718
      - eye: 1 mA PRBS against 10 uA
    * - ss_cold
      - low cutoff at 5 uA (kHz)
-     - 14.21
-     - 14.21
+     - 13.86
+     - 13.85
      - loop
    * - ss_hot
      - transimpedance at 10 MHz (dBOhm)
@@ -771,27 +794,27 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
    * - ss_hot
      - compression at 150 uApp
      - 0.977
-     - 0.9797
+     - 0.9801
      - thd: fundamental at 50 MHz over Zt(10 MHz)
    * - ss_hot
      - THD at 150 uApp (dBc)
      - -43.75
-     - -41.71
+     - -41.78
      - thd at 50 MHz; the model's is static
    * - ss_hot
      - compression at 1 mApp
      - 0.2901
-     - 0.2756
+     - 0.2755
      - eye: mean swing at 1 mA over 100 times that at 10 uA
    * - ss_hot
      - common-mode shift at 1 mApp (mV)
      - 33.31
-     - 12.24
+     - 12.13
      - eye: 1 mA PRBS against 10 uA
    * - ss_hot
      - low cutoff at 5 uA (kHz)
-     - 11.81
-     - 11.81
+     - 11.51
+     - 11.5
      - loop
    * - ff_cold
      - transimpedance at 10 MHz (dBOhm)
@@ -806,31 +829,31 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
    * - ff_cold
      - compression at 150 uApp
      - 0.9901
-     - 0.9874
+     - 0.9881
      - thd: fundamental at 50 MHz over Zt(10 MHz)
    * - ff_cold
      - THD at 150 uApp (dBc)
      - -50.79
-     - -43.99
+     - -43.96
      - thd at 50 MHz; the model's is static
    * - ff_cold
      - compression at 1 mApp
      - 0.4016
-     - 0.4205
+     - 0.4203
      - eye: mean swing at 1 mA over 100 times that at 10 uA
    * - ff_cold
      - common-mode shift at 1 mApp (mV)
      - -2.762
-     - 7.486
+     - 7.611
      - eye: 1 mA PRBS against 10 uA
    * - ff_cold
      - low cutoff at 5 uA (kHz)
-     - 16.2
-     - 16.19
+     - 15.92
+     - 15.92
      - loop
    * - ff_hot
      - transimpedance at 10 MHz (dBOhm)
-     - 70.03
+     - 70.04
      - 69.36
      - ac
    * - ff_hot
@@ -841,12 +864,12 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
    * - ff_hot
      - compression at 150 uApp
      - 0.9874
-     - 0.9845
+     - 0.9851
      - thd: fundamental at 50 MHz over Zt(10 MHz)
    * - ff_hot
      - THD at 150 uApp (dBc)
      - -46.31
-     - -40.01
+     - -40
      - thd at 50 MHz; the model's is static
    * - ff_hot
      - compression at 1 mApp
@@ -856,12 +879,12 @@ Figures from the CI run of commit 0afc076 (.ci/run on a clean clone, 2026-12-23,
    * - ff_hot
      - common-mode shift at 1 mApp (mV)
      - -0.04705
-     - 5.164
+     - 5.28
      - eye: 1 mA PRBS against 10 uA
    * - ff_hot
      - low cutoff at 5 uA (kHz)
-     - 12.78
-     - 12.78
+     - 12.51
+     - 12.51
      - loop
 
 Sensitivity at 1e-9 BER and dynamic range (1 mA over the sensitivity), from the model. The
@@ -886,21 +909,21 @@ would add over the full band at 5 uA mean photocurrent.
    * - tt
      - 186.6
      - 78.07
-     - 2.275
-     - 0.9518
+     - 2.274
+     - 0.9515
      - 52.86
      - 60.43
      - 44.37
    * - ss_cold
      - 147.3
      - 65.17
-     - 1.796
-     - 0.7944
-     - 54.91
+     - 1.795
+     - 0.7942
+     - 54.92
      - 62
      - 43.04
    * - ss_hot
-     - 177
+     - 176.9
      - 82.87
      - 2.152
      - 1.008
@@ -910,17 +933,17 @@ would add over the full band at 5 uA mean photocurrent.
    * - ff_cold
      - 189.7
      - 72.94
-     - 2.317
-     - 0.891
+     - 2.316
+     - 0.8908
      - 52.7
      - 61
      - 49.04
    * - ff_hot
      - 224.3
      - 92.83
-     - 2.731
+     - 2.73
      - 1.13
-     - 51.27
+     - 51.28
      - 58.94
      - 43.41
 

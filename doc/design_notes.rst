@@ -1251,3 +1251,83 @@ CPU-minutes, in 26.0 minutes, so two runs of the same benches differ by about 10
 The tester's new rows at 18 and 22 uA and its dark power-up run add five runs, and each
 run takes about 75 % longer than before, which is not traced yet. The model got
 cheaper once its DC hold pinned the parked integrator.
+
+Offset-loop peaking at high light
+---------------------------------
+
+The ac bench ran at 5 uA of mean light only, where the loop crosses over near 10 kHz.
+The loop's crossover follows the sink's conductance, and at 500 uA it reached 380 to
+670 kHz. Above it the loop's phase kept falling, through the 3.5 MHz filter ahead of
+the pair, the units' gate filter (RU and CU, 4.6 MHz) and the amplifier's mirrors,
+before the loop gain had fallen far: at ss_cold with 1.98 V its phase was -158 deg at
+3 MHz with its magnitude at -15 dB, so ``|1 + T|`` fell below 1 and ``1/|1 + T|``
+lifted the transimpedance by 2.31 dB (Tian probe of the loop bench). The rows peaking_light (60 to 500 uA, every
+corner) and peaking_light_crossings (500 uA at the supply and temperature ends with
+tt, ss and ff) read 2.18 and 2.36 dB, at ss_cold with 500 uA and at ss_cold with
+1.98 V. The bump is the one of "Offset-loop peaking", which went away at 5 uA when the
+quiet sink lowered the sink's conductance at low light.
+
+Attempts, in single ac runs at ss_cold, 1.98 V and 500 uA (2.36 dB as built):
+
+==========================================================  ============================
+Attempt                                                     Result
+==========================================================  ============================
+CU halved (gate filter near 9 MHz)                          2.24 dB
+RFP and RFN halved (filter near 7 MHz)                      2.20 dB, 2.17 with CU halved
+CU removed                                                  0.95 dB, but the loop's lift
+                                                            1.74 dB at 5.5 MHz, near the
+                                                            10 MHz reference, and 270 nA
+                                                            of input noise at 500 uA
+                                                            (ff_hot), against 200
+RZ at L = 5, 8 and 24 (12 as built)                         2.73, 1.98 and 4.91 dB
+Lag-lead ahead of the pair, halving the gain above 200 kHz  1.16 dB at 500 uA, but
+(worked on the loop bench's measured loop gains)            0.60 dB of loop bump at
+                                                            5 uA against the 0.5 dB
+                                                            budget; no spacing met both
+==========================================================  ============================
+
+The gate filter keeps the second stage's and RU's noise off the units, so it stays.
+The loop amplifier's Gm now falls as the units take over. MN1 and MN2 each have their
+own tail (MNT and MNT2, 5 uA each), RGM (about 18 kohm, 2.5/gm of a pair device) joins
+the two tails, and MGS shorts RGM while a copy of one sink unit (MGU over RGU) carries
+less than the current of MGB, about 4 uA. Above that, about 50 uA of mean light at
+the slow corners and 60 to 100 uA at the fast ones (single runs), full_gm falls, MGS
+opens and the pair is degenerated, so its Gm halves: at ss_cold and 500 uA the loop's
+crossover falls from 597 to 276 kHz (Tian probe, single loop runs). The mirrors carry the same currents as before, so their poles stay where
+they were. Without light and at 5 uA MGS is on, and its 0.3 kohm costs about 3 % of
+the dark cutoff (8.09 kHz at ss_hot, from 8.31).
+
+The first cut took MGB as a long fbias unit (16/8, 2.5 uA). Its output resistance made
+full_gm a node of very high gain, and with the planted fault postamp_load_parallel
+the model's open-loop deck at ss_cold fell back to a transient operating point, so
+that fault went uncaught. MGB is now a short device (0.5/0.5), which gives full_gm a
+moderate gain, and the deck converges at every corner with and without the fault.
+
+In a sweep of the ac bench over 13 lights from 20 to 500 uA at the five corners and
+at the twelve crossings (single runs), the peaking is 1.17 dB at most, at 500 uA with
+slow transistors, -40 C and 1.98 V, and 1.01 dB at 50 uA, where the Gm has only
+begun to fall (same crossing). In the CI run of commit d7437c2 the noise rows do not
+move (90.54 nA at 5 uA and 174.1 nA at 500 uA, ff_hot), the rows peaking_light and
+peaking_light_crossings read 1.12 and 1.17 dB at worst, and the start-up row rises
+from 7.4 to 8.67 us at ss_hot, since the loop's linear tail after the boost lets go
+runs at half the crossover.
+
+That CI run took 314 CPU-minutes (18592 s user, 239 s system) in 55.7 minutes, against
+166 for commit 0afc076. Run alone on this machine, before and after the change, the
+tester bench at ss_hot took 1240 and 1248 s of CPU and the light-step bench at tt 122
+and 123 s, so the change costs no time a run, and the new peaking rows add 32 ac runs
+(about 6 CPU-minutes). The rest is the machine, and ci_cpu_budget stays open.
+
+Slow settling after a fall of the mean light
+--------------------------------------------
+
+The README and the datasheet said that the loop settles within 10 us of any step of
+the mean light between 5 and 500 uA. That holds for power-up and for a rise: 10 us
+after the rise, OUTP - OUTN averages 0.26 to 0.37 mV over the light-step bench's two
+10 uA patterns. After a fall from 500 to 5 uA the last part of the way is left to the
+loop's linear tail at 5 uA, whose low cutoff is 11.5 to 15.9 kHz. The bench's 10 uA
+eye is open 10 us after the fall at every corner, but over its two patterns
+OUTP - OUTN averages -4.2 to -11.5 mV, beyond 5 mV at every corner but ff_cold (CI run
+of commit d7437c2). The documents now claim the open eye after a step in either
+direction and the settling after a rise alone, and the peaking rows name the mean
+light at which they run.

@@ -340,6 +340,7 @@ The plan's revision 4 (a second noise pass, and a test mode referred to its refe
 was read by one reviewer with no part in it, by hand (R22 to R25), and a reading of the
 landed design with cases run off the benches' own conditions added E1 to E6 (E6, a
 step of the mean light to 1 mA, belongs to the overload change and is not built yet).
+E7 and E8 came later, from runs at the high mean light that the datasheet allows.
 The "Now" column gives figures from the CI run of commit 0afc076 (``.ci/run`` on a
 clean clone), extracted core, unless a line names another run.
 
@@ -433,3 +434,17 @@ clean clone), extracted core, unless a line names another run.
      - Belongs to the overload change.
      - not built yet
      - open
+   * - E7
+     - At 500 uA the loop's bump lifted the transimpedance 2.36 dB (ss_cold, 1.98 V);
+       the ac bench ran at 5 uA only.
+     - blocks peaking
+     - The loop amplifier's Gm halves once the units take over.
+     - peaking_light, peaking_light_crossings
+     - 1.17 dB at worst (CI run of commit d7437c2)
+   * - E8
+     - Documents claimed settling within 10 us after any light step; after a fall to
+       5 uA the outputs stay over 5 mV off.
+     - false claim
+     - Claim narrowed; peaking rows name their light.
+     - lightstep
+     - -4.2 to -11.5 mV 10 us after the fall (CI run of commit d7437c2)
